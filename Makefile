@@ -1,0 +1,48 @@
+# smidge-baseband
+
+PYTHON ?= python3
+CONFIG := signoff/smidge.toml
+BENCH ?= chain
+CORNER ?= typical
+
+.PHONY: all test bench signoff review r1 r2 r3 r4 r5 r6 r7 clean
+
+all: test signoff
+
+# measurement tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# one bench at one corner, for example: make bench BENCH=centre CORNER=slow_cold
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the whole sign-off
+signoff:
+	signoff run $(CONFIG)
+
+# design review runs at the typical corner
+review: r1 r2 r4 r5 r6 r7
+
+r1:
+	signoff sim $(CONFIG) diff_ac --corner typical
+
+r2 r3:
+	signoff sim $(CONFIG) biquad_ac --corner typical
+
+r4:
+	signoff sim $(CONFIG) biquad_pz --corner typical
+	signoff sim $(CONFIG) stability --corner typical
+
+r5:
+	signoff sim $(CONFIG) chain_op --corner typical
+
+r6:
+	signoff sim $(CONFIG) twotone --corner typical
+
+r7:
+	signoff sim $(CONFIG) noise --corner typical
+	signoff sim $(CONFIG) power --corner typical
+
+clean:
+	rm -rf build

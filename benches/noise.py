@@ -1,0 +1,60 @@
+"""Dynamic range from the output noise in the passband."""
+
+import re
+from collections import defaultdict
+
+import numpy as np
+
+from smidge import bench, measure, spice
+
+BAND_HZ = (2.16e6, 4.16e6)
+TONE_AMPS = 10e-6
+TONE_HZ = 3e6
+SHARES_SHOWN = 12
+
+
+def shares(log):
+    """Output noise power by bdpair or resistor, from the integrated per-device totals."""
+    power = defaultdict(float)
+    for name, value in re.findall(r"^onoise_total_(\S+?)\s*=\s*(\S+)", log, re.M):
+        if name.endswith(("_1overf", "_thermal", "_shot", "_id", "_rd", "_rs", "_rg", "_corl")):
+            continue
+        parts = name.split(".")
+        owner = ".".join(parts[1:-2]) if parts[0] == "m" and len(parts) > 3 else name
+        power[owner] += float(value) ** 2
+    return power
+
+
+def noise(corner):
+    code = bench.search(corner)
+
+    # signal at the load for a 10 uA tone at the transconductor's output
+    freq, per_amp = bench.ac_response(corner, code, corner.temp, corner.vdd, drive="current")
+    signal_peak = TONE_AMPS * np.interp(TONE_HZ, freq, np.abs(per_amp))
+
+    # output noise over the passband, with every device's share
+    control = "\n".join([
+        "op",
+        f"noise v(outp, outn) vmp lin 201 {BAND_HZ[0]:g} {BAND_HZ[1]:g} 1",
+        "setplot noise1",
+        "wrdata noise.txt onoise_spectrum",
+        "setplot noise2",
+        "print all"])
+    folder, log = corner.run("Filter noise", code, corner.temp, corner.vdd,
+                             bench.mixer() + "\n" + bench.injection(0), control)
+    table = spice.read_wrdata(folder / "noise.txt", ["onoise_spectrum"])
+    rms = measure.integrated_noise(table[:, 0], table[:, 1], *BAND_HZ)
+
+    power = shares(log)
+    if not power:
+        raise spice.SimulationError("the noise run printed no per-device totals")
+    total = sum(power.values())
+    for owner, value in sorted(power.items(), key=lambda item: -item[1])[:SHARES_SHOWN]:
+        print(f"noise share: {owner} {100 * value / total:.1f} %", flush=True)
+
+    bench.report(dr_db=measure.dynamic_range_db(signal_peak, rms), noise_uv=rms * 1e6,
+                 signal_mv=signal_peak * 1e3, trim_code=code)
+
+
+if __name__ == "__main__":
+    bench.main(noise)

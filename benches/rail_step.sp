@@ -1,0 +1,102 @@
+* Rail step response
+.include /tmp/models/tt.spice
+.include ../design/diff.sp
+.include ../design/bias.sp
+.include ../design/rail.sp
+
+.param vdd=1.8
+* power up over 10 us, then step the supply toward 1.8 V to stay inside 1.62 to 1.98 V
+.param vstep={vdd < 1.85 ? 0.1 : -0.1}
+vsupply supply 0 pwl(0 0 10u {vdd} 150u {vdd} 151u {vdd+vstep})
+rsupply supply vdd 0.5
+
+* set code 8 and load igm and iout with nfet diodes
+Xbias vdd 0 0 0 0 vdd irail igm iout bias
+Xrail vdd 0 vl vgp irail rail
+Xgmload igm igm 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 nf=5 ad=0.725 as=0.725 pd=7.9 ps=7.9
+Xoutload iout iout 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 nf=5 ad=0.725 as=0.725 pd=7.9 ps=7.9
+
+* load the rail with 250 units plus one, about 500 uA
+Xcore1 vl 0 vgp x1 x1 bdpair n=50
+Xcore2 vl 0 vgp x2 x2 bdpair n=50
+Xcore3 vl 0 vgp x3 x3 bdpair n=50
+Xcore4 vl 0 vgp x4 x4 bdpair n=50
+Xcore5 vl 0 vgp x5 x5 bdpair n=50
+Xunit vl 0 vgp xunit xunit bdpair n=1
+
+* step the load to 700 uA at 30 us and to 100 uA at 90 us
+iload vl 0 pwl(0 0 30u 0 30.1u 200u 60u 200u 60.1u 0 90u 0 90.1u -400u 120u -400u 120.1u 0)
+
+.control
+set num_threads=1
+tran 20n 180u
+echo "rail_step: five steps, at 30, 60, 90, 120 and 150 us"
+
+* take the level 25 to 29 us after each step as its final value
+let event = vector(5)
+let event[0] = 30u
+let event[1] = 60u
+let event[2] = 90u
+let event[3] = 120u
+let event[4] = 151u
+let residual_max = 0
+let failed = 0
+let k = 0
+while k < 5
+  let t0 = event[k]
+  let t_late = t0 + 10u
+  let t_end = t0 + 20u
+  let t_final = t0 + 25u
+  let t_stop = t0 + 29u
+  let k1 = k + 1
+
+  * compare the first peak with what is left after 10 us
+  foreach node vl vgp xunit
+    let final = -1
+    let early_max = -1
+    let early_min = -1
+    let late_max = -1
+    let late_min = -1
+    meas tran final avg v($node) from=$&t_final to=$&t_stop
+    meas tran early_max max v($node) from=$&t0 to=$&t_late
+    meas tran early_min min v($node) from=$&t0 to=$&t_late
+    meas tran late_max max v($node) from=$&t_late to=$&t_end
+    meas tran late_min min v($node) from=$&t_late to=$&t_end
+    if final < 0 | early_max < 0 | early_min < 0 | late_max < 0 | late_min < 0
+      let failed = 1
+    end
+    let peak = early_max - final
+    if final - early_min > peak
+      let peak = final - early_min
+    end
+    let left = late_max - final
+    if final - late_min > left
+      let left = final - late_min
+    end
+    let residual = 100 * left / peak
+    let peak_mv = 1e3 * peak
+    echo "peak_mv_$node$&k1 = $&peak_mv"
+    echo "residual_pct_$node$&k1 = $&residual"
+    if residual > residual_max
+      let residual_max = residual
+    end
+  end
+  let k = k + 1
+end
+if failed > 0
+  echo "rail_step: a measure did not run"
+  let residual_max = 1000
+end
+echo "residual_pct = $&residual_max"
+
+* compare vl at 100 and 700 uA of load, and across the supply step
+meas tran vl_700 avg v(vl) from=55u to=59u
+meas tran vl_500 avg v(vl) from=145u to=149u
+meas tran vl_100 avg v(vl) from=115u to=119u
+meas tran vl_supply avg v(vl) from=175u to=179u
+let load_mv = 1e3 * (vl_100 - vl_700)
+let supply_mv = 1e3 * (vl_supply - vl_500)
+echo "vl_load_mv = $&load_mv"
+echo "vl_supply_mv = $&supply_mv"
+.endc
+.end

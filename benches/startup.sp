@@ -1,0 +1,84 @@
+* Bias and rail start-up
+.include /tmp/models/tt.spice
+.include ../design/diff.sp
+.include ../design/bias.sp
+.include ../design/rail.sp
+
+.param vdd=1.8
+* ramp the supply over 10 us through 1 Ohm
+vsupply supply 0 pwl(0 0 1u 0 11u {vdd})
+rsupply supply vdd 1
+
+* set code 8, with trim3 riding on the supply
+Xbias vdd 0 0 0 0 vdd irail igm iout bias
+vrail irail railpin 0
+Xrail vdd 0 vl vgp railpin rail
+vgm igm gmload 0
+vout iout outload 0
+Xgmload gmload gmload 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 nf=5 ad=0.725 as=0.725 pd=7.9 ps=7.9
+Xoutload outload outload 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 nf=5 ad=0.725 as=0.725 pd=7.9 ps=7.9
+
+* load the rail with 250 units plus one
+Xcore1 vl 0 vgp x1 x1 bdpair n=50
+Xcore2 vl 0 vgp x2 x2 bdpair n=50
+Xcore3 vl 0 vgp x3 x3 bdpair n=50
+Xcore4 vl 0 vgp x4 x4 bdpair n=50
+Xcore5 vl 0 vgp x5 x5 bdpair n=50
+Xunit vl 0 vgp xunit xunit bdpair n=1
+
+.control
+set num_threads=1
+tran 20n 60u
+echo "startup: supply ramp from 1 to 11 us"
+
+* find when the supply reaches 90 %
+meas tran vdd_final avg v(vdd) from=55u to=60u
+let t90 = 1000u
+let level = 0.9 * vdd_final
+meas tran t90 when v(vdd)=$&level rise=1
+
+* take each signal's last exit from its 1 % band
+let settle = 0
+let failed = 0
+foreach signal i(vrail) i(vgm) i(vout) v(vl)
+  let final = 0
+  meas tran final avg $signal from=55u to=60u
+  let low = 0.99 * final
+  let high = 1.01 * final
+  let t_low = 1000u
+  meas tran t_low when $signal=$&low cross=last
+  let peak = 0
+  meas tran peak max $signal from=$&t90 to=60u
+  let t_high = 0
+  if peak > high
+    let t_high = 1000u
+    meas tran t_high when $signal=$&high cross=last
+  end
+  let t_last = t_low
+  if t_high > t_last
+    let t_last = t_high
+  end
+  if t_last > settle
+    let settle = t_last
+  end
+  let final_shown = final
+  echo "startup: $signal settles at $&t_last to $&final_shown"
+end
+
+* fail when the bias never started
+meas tran rail_final avg i(vrail) from=55u to=60u
+meas tran vl_final avg v(vl) from=55u to=60u
+if rail_final < 5u | vl_final < 0.5
+  echo "startup: the bias did not start"
+  let failed = 1
+end
+let settle_us = 1e6 * (settle - t90)
+if settle_us < 0
+  let settle_us = 0
+end
+if failed > 0
+  let settle_us = 1000
+end
+echo "settle_us = $&settle_us"
+.endc
+.end

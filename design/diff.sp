@@ -1,0 +1,19 @@
+* Bulk-driven differentiator
+
+* complementary pair, n unit fingers
+.subckt bdpair vl vss vgp in out n=1
+* W/L of 1/4 puts gmb,p near gm,n/2; the short finger keeps the gate small at Y
+XMN out in vss vss sky130_fd_pr__nfet_01v8_lvt w={n*0.5} l=2 nf={n}
++ ad={n*0.145} as={n*0.145} pd={n*1.58} ps={n*1.58}
+* driven at its n-well; W/L of 30 keeps VGP above vss at slow-cold, L clear of the 0.18 um bin edge
+XMP out vgp vl in sky130_fd_pr__pfet_01v8 w={n*6} l=0.2 nf={n}
++ ad={n*1.74} as={n*1.74} pd={n*12.58} ps={n*12.58}
+.ends bdpair
+
+* input and mirror pairs with their MIM; outputs are bdpair copies gated by y
+.subckt diff vl vss vgp x y nx=3 ny=3 side=20
+XX vl vss vgp x x bdpair n={nx}
+XY vl vss vgp y y bdpair n={ny}
+* bottom plate on the X side, so its parasitic stays off the second pole
+XC y x sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+.ends diff

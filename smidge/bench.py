@@ -1,0 +1,170 @@
+"""Chain benches on the filter top level."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from smidge import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "design" / "smidge.sp"
+
+SEARCH_TEMP = 27
+SEARCH_VDD = 1.8
+TARGET_HZ = 3.0e6
+DEFAULT_CODE = 8
+CODES = 16
+MIXER_OHMS = 1000
+MIXER_COMMON = 0.9
+AC_SWEEP = "ac dec 100 200k 50Meg"
+
+
+class Corner:
+    """One corner and sample, as the sign-off run sets it in the environment."""
+
+    def __init__(self, header, netlist, folder, temp, vdd, name="corner"):
+        self.header = Path(header).read_text()
+        self.netlist = Path(netlist)
+        self.folder = Path(folder)
+        self.temp = float(temp)
+        self.vdd = float(vdd)
+        self.name = name
+        self.runs = 0
+        if not re.search(r"^\.temp\s", self.header, re.M):
+            raise spice.SimulationError(f"{header}: no .temp line in the header")
+
+    @classmethod
+    def from_env(cls):
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise spice.SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+        env = os.environ
+        return cls(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"],
+                   env["SIGNOFF_TEMP"], env["SIGNOFF_VDD"], env.get("SIGNOFF_CORNER", "corner"))
+
+    def models(self, temp, vdd):
+        """The header with its temperature and supply replaced."""
+        text = re.sub(r"^\.temp\s.*$", f".temp {temp:g}", self.header, flags=re.M)
+        text = re.sub(r"^\.param\s+vdd\s*=.*$", "", text, flags=re.M)
+        return text + f"\n.param vdd={vdd:g}\n"
+
+    def deck(self, title, code, temp, vdd, stimulus, control):
+        return "\n".join([
+            title,
+            self.models(temp, vdd),
+            f".include {self.netlist}",
+            f".include {TOP}",
+            fixture(code),
+            stimulus,
+            ".control",
+            "set num_threads=1",
+            "set wr_vecnames",
+            "option numdgt=10",
+            control,
+            ".endc",
+            ".end",
+            ""])
+
+    def run(self, title, code, temp, vdd, stimulus, control):
+        self.runs += 1
+        folder = self.folder / f"run{self.runs:02d}"
+        log = spice.run(self.deck(title, code, temp, vdd, stimulus, control), folder)
+        return folder, log
+
+
+def trim_levels(code):
+    if not 0 <= code < CODES:
+        raise ValueError(f"trim code {code} outside 0 to {CODES - 1}")
+    return ["{vdd}" if code >> bit & 1 else "0" for bit in range(4)]
+
+
+def fixture(code):
+    """The filter, its supply, its trim pins and the mixer's source impedance."""
+    levels = trim_levels(code)
+    return "\n".join([
+        "XDUT vdd 0 inp inn outp outn t0 t1 t2 t3 smidge",
+        "vdd vdd 0 {vdd}",
+        *(f"vt{bit} t{bit} 0 {level}" for bit, level in enumerate(levels)),
+        f"vcm cm 0 {MIXER_COMMON}",
+        f"rmp mp inp {MIXER_OHMS}",
+        f"rmn mn inn {MIXER_OHMS}"])
+
+
+def mixer(ac=0.5, tones=()):
+    """Mixer sources: each side carries half the differential drive."""
+    lines = []
+    for side, start, end, sign in (("p", "mp", "cm", 1), ("n", "cm", "mn", 1)):
+        nodes = [start] + [f"m{side}{index}" for index in range(len(tones))] + [end]
+        if not tones:
+            lines.append(f"vm{side} {start} {end} dc 0 ac {ac * sign}")
+            continue
+        for index, (freq, amplitude) in enumerate(tones):
+            lines.append(f"vm{side}{index} {nodes[index]} {nodes[index + 1]} "
+                         f"dc 0 sin(0 {amplitude / 2:.6g} {freq:.6g})")
+    return "\n".join(lines)
+
+
+def injection(ac=0.5):
+    """Differential test current into the transconductor's output nodes."""
+    return (f"iip 0 xdut.gp dc 0 ac {ac}\n"
+            f"iin 0 xdut.gn dc 0 ac {ac} 180")
+
+
+def ac_response(corner, code, temp, vdd, drive="mixer"):
+    """Frequency and differential load voltage per volt of mixer drive (or per amp injected)."""
+    stimulus = mixer() + "\n" + injection(0) if drive == "mixer" else mixer(0) + "\n" + injection()
+    folder, _ = corner.run(f"Filter AC ({drive})", code, temp, vdd, stimulus,
+                           f"op\n{AC_SWEEP}\nlet h = v(outp) - v(outn)\nwrdata h.txt h")
+    table = spice.read_wrdata(folder / "h.txt", ["h"])
+    return table[:, 0].real, table[:, 1]
+
+
+def centre_hz(corner, code, temp, vdd):
+    freq, h = ac_response(corner, code, temp, vdd)
+    return measure.centre(freq, measure.db(h))
+
+
+def search(corner):
+    """Trim code whose centre at 27 C and 1.8 V lies nearest 3 MHz; the centre rises with the code."""
+    found = {}
+
+    def at(code):
+        if code not in found:
+            found[code] = centre_hz(corner, code, SEARCH_TEMP, SEARCH_VDD)
+            print(f"trim search: code {code} gives {found[code] / 1e6:.4f} MHz", flush=True)
+        return found[code]
+
+    # bisect for the first code at or above the target
+    low, high = -1, CODES
+    while high - low > 1:
+        middle = (low + high) // 2
+        if at(middle) >= TARGET_HZ:
+            high = middle
+        else:
+            low = middle
+    candidates = [code for code in (low, high) if 0 <= code < CODES]
+    best = min(candidates, key=lambda code: abs(math.log(at(code) / TARGET_HZ)))
+    print(f"trim search: code {best} chosen", flush=True)
+    return best
+
+
+def report(**figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise ValueError(f"figure {name} is {value}")
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def main(measure_corner):
+    """Run a bench function on the corner from the environment; exit 1 on any failure."""
+    try:
+        corner = Corner.from_env()
+        measure_corner(corner)
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

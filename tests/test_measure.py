@@ -1,0 +1,388 @@
+"""Measurement tests."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from smidge import measure, spice
+
+CASES = Path(__file__).parent / "cases"
+CENTRE_HZ = math.sqrt(2.16e6 * 4.16e6)
+SWEEP = np.logspace(math.log10(0.3e6), math.log10(30e6), 4001)
+
+
+def chebyshev(centre_hz=CENTRE_HZ, width_hz=2e6, freq=SWEEP):
+    b, a = signal.cheby1(2, 1, 1, analog=True)
+    b, a = signal.lp2bp(b, a, wo=2 * math.pi * centre_hz, bw=2 * math.pi * width_hz)
+    return signal.freqs(b, a, worN=2 * math.pi * np.asarray(freq))[1]
+
+
+def narrow(freq=SWEEP):
+    omega, q = 2 * math.pi * 3e6, 2.85
+    b = np.polymul([omega / q, 0], [omega / q, 0])
+    a = np.polymul([1, omega / q, omega**2], [1, omega / q, omega**2])
+    return signal.freqs(b, a, worN=2 * math.pi * freq)[1]
+
+
+def chebyshev_edges(centre_hz=CENTRE_HZ, width_hz=2e6):
+    # map the prototype's -3 dB frequency through the bandpass transform
+    epsilon2 = 10**0.1 - 1
+    prototype = math.sqrt((1 + math.sqrt((10**0.3 - 1) / epsilon2)) / 2)
+    half = prototype * width_hz / 2
+    root = math.sqrt(half**2 + centre_hz**2)
+    return root - half, root + half
+
+
+def variable_steps(duration, seed=1):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(2e-9, 8e-9, int(duration / 2e-9))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= duration]
+
+
+def tones(t, parts, offset=0.9, drift=0.0):
+    y = offset + drift * t
+    for amplitude, f, phase in parts:
+        y = y + amplitude * np.cos(2 * math.pi * f * t + phase)
+    return y
+
+
+# reference filter
+
+def test_reference_edges_match_chebyshev_formula():
+    low, high = measure.band_edges(SWEEP, measure.db(chebyshev()))
+    expected_low, expected_high = chebyshev_edges()
+    assert low == pytest.approx(expected_low, rel=5e-4)
+    assert high == pytest.approx(expected_high, rel=5e-4)
+
+
+def test_reference_centre_and_width():
+    mag_db = measure.db(chebyshev())
+    expected_low, expected_high = chebyshev_edges()
+    assert measure.centre(SWEEP, mag_db) == pytest.approx(2.9976e6, rel=3e-3)
+    assert measure.centre(SWEEP, mag_db) == pytest.approx(CENTRE_HZ, rel=1e-5)
+    assert measure.width(SWEEP, mag_db) == pytest.approx(expected_high - expected_low, rel=1e-3)
+
+
+def test_reference_ripple_is_one_db_with_two_maxima():
+    mag_db = measure.db(chebyshev())
+    assert measure.ripple(SWEEP, mag_db, CENTRE_HZ) == pytest.approx(1.0, abs=0.02)
+    assert measure.passband_maxima(SWEEP, mag_db, CENTRE_HZ) == 2
+
+
+def test_reference_attenuation_matches_direct_value():
+    mag_db = measure.db(chebyshev())
+    direct = mag_db.max() - 20 * math.log10(abs(chebyshev(freq=[9e6])[0]))
+    assert direct == pytest.approx(23.98, abs=0.01)
+    assert measure.attenuation(SWEEP, mag_db) == pytest.approx(direct, abs=0.01)
+    low_side = mag_db.max() - 20 * math.log10(abs(chebyshev(freq=[1.5e6])[0]))
+    assert measure.attenuation(SWEEP, mag_db, f_hz=1.5e6) == pytest.approx(low_side, abs=0.01)
+
+
+def test_gain_at_centre_is_the_ripple_valley():
+    mag_db = measure.db(chebyshev())
+    assert measure.gain_at(SWEEP, mag_db, CENTRE_HZ) == pytest.approx(-1.0, abs=1e-3)
+
+
+# slipped, swapped and narrow filters
+
+@pytest.mark.parametrize("slip", [1.2, 0.8])
+def test_slipped_centre_reads_off_by_its_slip(slip):
+    mag_db = measure.db(chebyshev(CENTRE_HZ * slip, 2e6 * slip))
+    measured = measure.centre(SWEEP, mag_db)
+    assert measured / CENTRE_HZ == pytest.approx(slip, rel=3e-3)
+    assert abs(measured / 3e6 - 1) > 0.06
+
+
+def test_slipped_filter_measured_at_nominal_centre_shows_large_ripple():
+    mag_db = measure.db(chebyshev(CENTRE_HZ * 1.2, 2e6 * 1.2))
+    measured_centre = measure.centre(SWEEP, mag_db)
+    assert measure.ripple(SWEEP, mag_db, measured_centre) == pytest.approx(1.0, abs=0.02)
+    assert measure.ripple(SWEEP, mag_db, CENTRE_HZ) > 3
+
+
+def test_sign_swapped_response_gives_the_same_band():
+    assert measure.band_edges(SWEEP, measure.db(-chebyshev())) == pytest.approx(
+        measure.band_edges(SWEEP, measure.db(chebyshev())), rel=1e-12)
+
+
+def narrow_ripple():
+    # gain of two equal sections at the passband ends, below their 0 dB peak
+    x = 2.85 * (math.sqrt(2.16 / 4.16) - math.sqrt(4.16 / 2.16))
+    return 20 * math.log10(1 + x**2)
+
+
+def test_narrow_filter_reads_large_ripple_and_its_width():
+    mag_db = measure.db(narrow())
+    expected_width = 3e6 / 2.85 * math.sqrt(10**0.15 - 1)
+    assert expected_width == pytest.approx(0.68e6, rel=0.01)
+    assert measure.width(SWEEP, mag_db) == pytest.approx(expected_width, rel=2e-3)
+    assert measure.centre(SWEEP, mag_db) == pytest.approx(3e6, rel=1e-6)
+    assert measure.ripple(SWEEP, mag_db, 3e6) == pytest.approx(narrow_ripple(), abs=0.01)
+    assert narrow_ripple() > 10
+    assert measure.passband_maxima(SWEEP, mag_db, 3e6) == 1
+
+
+def test_ripple_between_maxima_of_reference_and_of_a_deeper_valley():
+    centre = measure.centre(SWEEP, measure.db(chebyshev()))
+    assert measure.ripple_between_maxima(SWEEP, measure.db(chebyshev()), centre) == pytest.approx(
+        1.0, abs=0.01)
+
+    # a 2 dB Chebyshev reads 2 dB, so a doubled ripple is caught
+    b, a = signal.cheby1(2, 2, 1, analog=True)
+    b, a = signal.lp2bp(b, a, wo=2 * math.pi * CENTRE_HZ, bw=2 * math.pi * 2e6)
+    deeper = measure.db(signal.freqs(b, a, worN=2 * math.pi * SWEEP)[1])
+    assert measure.ripple_between_maxima(SWEEP, deeper, measure.centre(SWEEP, deeper)) == pytest.approx(
+        2.0, abs=0.02)
+
+
+def test_ripple_between_maxima_rejects_a_single_maximum():
+    with pytest.raises(ValueError, match="maxima"):
+        measure.ripple_between_maxima(SWEEP, measure.db(narrow()), 3e6)
+
+
+def test_ripple_includes_band_ends_that_fall_between_samples():
+    ends = 3e6 * np.array([math.sqrt(2.16 / 4.16), math.sqrt(4.16 / 2.16)])
+    freq = SWEEP[np.all(np.abs(SWEEP[:, None] / ends - 1) > 0.02, axis=1)]
+    mag_db = measure.db(narrow(freq))
+    assert measure.ripple(freq, mag_db, 3e6) == pytest.approx(narrow_ripple(), abs=0.05)
+
+
+# bad responses
+
+def test_lowpass_has_no_low_edge():
+    b, a = signal.butter(2, 2 * math.pi * 1e6, analog=True)
+    mag_db = measure.db(signal.freqs(b, a, worN=2 * math.pi * SWEEP)[1])
+    with pytest.raises(ValueError, match="low side"):
+        measure.band_edges(SWEEP, mag_db)
+
+
+def test_sweep_that_stops_inside_the_band_has_no_high_edge():
+    freq = SWEEP[SWEEP < 4e6]
+    with pytest.raises(ValueError, match="high side"):
+        measure.centre(freq, measure.db(chebyshev(freq=freq)))
+
+
+def test_nan_unsorted_and_complex_responses_are_rejected():
+    mag_db = measure.db(chebyshev())
+    broken = mag_db.copy()
+    broken[2000] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        measure.centre(SWEEP, broken)
+    with pytest.raises(ValueError, match="increasing"):
+        measure.centre(SWEEP[::-1], mag_db[::-1])
+    with pytest.raises(ValueError, match="real"):
+        measure.centre(SWEEP, chebyshev())
+    with pytest.raises(ValueError, match="length"):
+        measure.centre(SWEEP, mag_db[:-1])
+
+
+def test_band_and_points_outside_the_sweep_are_rejected():
+    mag_db = measure.db(chebyshev())
+    with pytest.raises(ValueError, match="outside the sweep"):
+        measure.ripple(SWEEP, mag_db, 25e6)
+    with pytest.raises(ValueError, match="outside the sweep"):
+        measure.attenuation(SWEEP, mag_db, f_hz=40e6)
+    coarse = np.array([1e6, 2e6, 3e6, 4e6, 5e6, 6e6])
+    with pytest.raises(ValueError, match="points lie in the passband"):
+        measure.ripple(coarse, measure.db(chebyshev(freq=coarse)), CENTRE_HZ)
+    with pytest.raises(ValueError, match="zero"):
+        measure.db([1.0, 0.0])
+
+
+# tones
+
+def test_tone_amplitudes_and_phases_on_variable_steps():
+    t = variable_steps(25e-6)
+    y = tones(t, [(5e-6, 2.8e6, 0.4), (2.5e-6, 3.2e6, -1.1)], drift=2e3)
+    phasors = measure.tone_phasors(t, y, [2.8e6, 3.2e6], t_start=10.1e-6)
+    np.testing.assert_allclose(np.abs(phasors), [5e-6, 2.5e-6], rtol=2e-3)
+    np.testing.assert_allclose(np.angle(phasors), [0.4, -1.1], atol=2e-3)
+    np.testing.assert_allclose(
+        measure.tone_amplitudes(t, y, [2.8e6, 3.2e6]), [5e-6, 2.5e-6], rtol=2e-3)
+
+
+def test_sign_swapped_tone_turns_its_phase_by_half_a_cycle():
+    t = variable_steps(20e-6)
+    upright = measure.tone_phasors(t, tones(t, [(1e-6, 3e6, 0.3)]), [3e6])[0]
+    inverted = measure.tone_phasors(t, 2 * 0.9 - tones(t, [(1e-6, 3e6, 0.3)]), [3e6])[0]
+    assert abs(inverted) == pytest.approx(abs(upright), rel=1e-6)
+    assert inverted / upright == pytest.approx(-1, abs=1e-6)
+    assert np.angle(upright) == pytest.approx(0.3, abs=2e-3)
+
+
+@pytest.mark.parametrize("weak_first", [True, False])
+@pytest.mark.parametrize("upper_larger", [False, True])
+def test_im3_takes_the_larger_product_against_the_weaker_tone(weak_first, upper_larger):
+    weak, strong = 4e-6, 5e-6
+    small, large = 4e-9, 4e-8
+    a1, a2 = (weak, strong) if weak_first else (strong, weak)
+    lower, upper = (small, large) if upper_larger else (large, small)
+    t = variable_steps(25e-6)
+    y = tones(t, [(a1, 2.8e6, 0.1), (a2, 3.2e6, 0.7), (lower, 2.4e6, 1.3), (upper, 3.6e6, -0.4)])
+
+    products = measure.im3_products(t, y, 2.8e6, 3.2e6, t_start=5e-6)
+    assert products[0] == pytest.approx(20 * math.log10(lower / weak), abs=0.1)
+    assert products[1] == pytest.approx(20 * math.log10(upper / weak), abs=0.1)
+    assert measure.im3_dbc(t, y, 2.8e6, 3.2e6, t_start=5e-6) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_short_record_and_bad_tone_inputs_are_rejected():
+    t = variable_steps(25e-6)
+    y = tones(t, [(5e-6, 2.8e6, 0.0), (5e-6, 3.2e6, 0.0)])
+    with pytest.raises(ValueError, match="too short"):
+        measure.im3_dbc(t, y, 2.8e6, 3.2e6, t_start=17e-6)
+    with pytest.raises(ValueError, match="window"):
+        measure.tone_amplitudes(t, y, [3e6], window="kaiser")
+    broken = y.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        measure.tone_amplitudes(t, broken, [3e6])
+    with pytest.raises(ValueError, match="increasing"):
+        measure.tone_amplitudes(t[::-1], y, [3e6])
+    with pytest.raises(ValueError, match="repeat"):
+        measure.im3_dbc(t, y, 3e6, 3e6)
+
+
+# noise
+
+def test_white_noise_integrates_to_density_times_root_width():
+    freq = np.logspace(6, 7, 301)
+    rms = measure.integrated_noise(freq, np.full(freq.size, 10e-12), 2.16e6, 4.16e6)
+    assert rms == pytest.approx(10e-12 * math.sqrt(2e6), rel=1e-9)
+
+
+def test_flicker_noise_integrates_to_log_ratio():
+    freq = np.logspace(5, 8, 151)
+    density = np.sqrt(1e-18 / freq)
+    rms = measure.integrated_noise(freq, density, 2.16e6, 4.16e6)
+    assert rms == pytest.approx(math.sqrt(1e-18 * math.log(4.16 / 2.16)), rel=1e-3)
+
+
+def test_simulated_resistor_noise_matches_kt_over_c_shaping():
+    data = spice.read_wrdata(CASES / "wrdata_noise.txt", columns=["onoise_spectrum"])
+    freq, density = data[:, 0], data[:, 1]
+
+    # integrate 4kTR / (1 + (f/fc)^2) in closed form
+    resistance, capacitance = 1e3, 1e-9
+    corner = 1 / (2 * math.pi * resistance * capacitance)
+    four_ktr = 4 * 1.380649e-23 * 300.15 * resistance
+    expected = math.sqrt(four_ktr * corner * (math.atan(1e6 / corner) - math.atan(1e5 / corner)))
+    assert measure.integrated_noise(freq, density, 1e5, 1e6) == pytest.approx(expected, rel=5e-3)
+
+
+def test_noise_band_outside_sweep_and_negative_density_are_rejected():
+    freq = np.logspace(6, 7, 101)
+    with pytest.raises(ValueError, match="outside the sweep"):
+        measure.integrated_noise(freq, np.ones(freq.size), 0.5e6, 4e6)
+    with pytest.raises(ValueError, match="negative"):
+        measure.integrated_noise(freq, -np.ones(freq.size), 2e6, 4e6)
+    with pytest.raises(ValueError, match="empty"):
+        measure.integrated_noise(freq, np.ones(freq.size), 4e6, 2e6)
+
+
+def test_dynamic_range_of_10_ua_tone():
+    noise_rms = 10e-6 / math.sqrt(2) / 1000
+    assert measure.dynamic_range_db(10e-6, noise_rms) == pytest.approx(60.0, abs=1e-9)
+    assert measure.dynamic_range_db(10e-6, 20e-9) == pytest.approx(50.97, abs=0.01)
+    with pytest.raises(ValueError, match="noise rms"):
+        measure.dynamic_range_db(10e-6, 0.0)
+    with pytest.raises(ValueError, match="signal peak"):
+        measure.dynamic_range_db(float("nan"), 1e-9)
+
+
+# steps
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_time_of_exponential_step(sign):
+    tau, t_start = 1e-6, 2e-6
+    t = np.linspace(0, 40e-6, 40001)
+    y = 0.5 + sign * np.where(t > t_start, 1 - np.exp(-(t - t_start) / tau), 0)
+    final = 0.5 + sign * (1 - math.exp(-38))
+    expected = -tau * math.log(0.01 * abs(final))
+    assert measure.settle_time(t, y, t_start) == pytest.approx(expected, rel=2e-3)
+    assert measure.settle_time(t, y, t_start, tolerance=0.02) == pytest.approx(
+        -tau * math.log(0.02 * abs(final)), rel=2e-3)
+
+
+def test_settle_time_is_infinite_when_still_moving():
+    t = np.linspace(0, 10e-6, 10001)
+    assert measure.settle_time(t, 1 + t / 10e-6, 0.0) == math.inf
+    assert measure.settle_time(t, 1 + 0.1 * np.sin(2 * math.pi * 3e6 * t), 0.0) == math.inf
+
+
+def test_settle_time_rejects_zero_final_and_start_outside():
+    t = np.linspace(0, 10e-6, 101)
+    with pytest.raises(ValueError, match="zero"):
+        measure.settle_time(t, np.linspace(1, 0, t.size), 0.0)
+    with pytest.raises(ValueError, match="outside the record"):
+        measure.settle_time(t, 1 + t, 20e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ringing_residual_of_decaying_ring(sign):
+    t_step, frequency, alpha = 1e-6, 3e6, 0.5e6
+    period = 1 / frequency
+    t = np.linspace(0, 30e-6, 60001)
+    x = np.clip(t - t_step, 0, None)
+    y = 0.9 + sign * 2e-6 * np.exp(-alpha * x) * np.sin(2 * math.pi * frequency * x)
+
+    # closed form for a window that opens at a zero crossing
+    t_after = 6 * period
+    expected = 100 * math.exp(-alpha * t_after) * (1 + math.exp(-alpha * period / 2))
+    assert measure.ringing_residual(t, y, t_step, t_after) == pytest.approx(expected, rel=1e-2)
+
+
+def test_ringing_residual_of_growing_ring_is_scaled_by_its_first_peak():
+    t_step, frequency, growth = 1e-6, 3e6, 0.2e6
+    omega = 2 * math.pi * frequency
+    t = np.linspace(0, t_step + 10e-6, 80001)
+    x = np.clip(t - t_step, 0, None)
+    y = 0.9 + 1e-6 * np.exp(growth * x) * np.sin(omega * x)
+
+    # peaks of exp(g x) sin(w x) sit where tan(w x) = -w / g
+    peaks = (math.pi - math.atan(omega / growth) + math.pi * np.arange(60)) / omega
+    last_two = peaks[peaks < 10e-6][-2:]
+    expected = 100 * np.exp(growth * last_two).sum() / math.exp(growth * peaks[0])
+    assert measure.ringing_residual(t, y, t_step, 2e-6) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ringing_residual_of_monotonic_step(sign):
+    tau, t_step, end = 1e-6, 1e-6, 11e-6
+    t = np.linspace(0, end, 22001)
+    y = sign * np.where(t > t_step, 1 - np.exp(-(t - t_step) / tau), 0)
+    t_after = 2e-6
+    tail = math.exp(-(end - t_step) / tau)
+    expected = 100 * (math.exp(-t_after / tau) - tail) / (1 - tail)
+    assert measure.ringing_residual(t, y, t_step, t_after) == pytest.approx(expected, rel=1e-3)
+
+
+def test_ringing_residual_rejects_flat_and_short_records():
+    t = np.linspace(0, 10e-6, 101)
+    with pytest.raises(ValueError, match="does not respond"):
+        measure.ringing_residual(t, np.ones(t.size), 1e-6, 2e-6)
+    with pytest.raises(ValueError, match="before t_step"):
+        measure.ringing_residual(t, t, 1e-6, 20e-6)
+
+
+# worst of two
+
+def test_worst_picks_highest_in_either_order():
+    assert measure.worst(-45.0, -38.0) == -38.0
+    assert measure.worst(-38.0, -45.0) == -38.0
+
+
+def test_worst_picks_lowest_when_lower_is_worse():
+    assert measure.worst(53.0, 51.5, higher_is_worse=False) == 51.5
+    assert measure.worst(51.5, 53.0, higher_is_worse=False) == 51.5
+
+
+def test_worst_rejects_nan_and_nothing():
+    with pytest.raises(ValueError, match="NaN"):
+        measure.worst(1.0, float("nan"))
+    with pytest.raises(ValueError, match="at least one"):
+        measure.worst()

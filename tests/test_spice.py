@@ -1,0 +1,171 @@
+"""ngspice run and output tests."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from smidge import spice
+from smidge.spice import SimulationError
+
+CASES = Path(__file__).parent / "cases"
+
+DIVIDER = """resistor divider
+vin in 0 dc 1.8
+r1 in out 2k
+r2 out 0 1k
+.control
+op
+let ratio = v(out) / v(in)
+echo "vout = $&v(out)"
+echo "ratio = $&ratio"
+.endc
+.end
+"""
+
+
+# real runs
+
+def test_run_divider_prints_its_figures(tmp_path):
+    log = spice.run(DIVIDER, tmp_path, name="divider")
+    assert spice.figures(log, ["vout", "ratio"]) == pytest.approx({"vout": 0.6, "ratio": 1 / 3})
+    assert (tmp_path / "divider.sp").read_text() == DIVIDER
+    assert (tmp_path / ".spiceinit").read_text().splitlines() == [
+        "set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
+
+
+def test_run_deck_with_error_raises_quoting_the_line(tmp_path):
+    deck = DIVIDER.replace('echo "ratio', 'print v(nowhere)\necho "ratio')
+    with pytest.raises(SimulationError, match=r"nowhere"):
+        spice.run(deck, tmp_path)
+
+
+def test_run_with_failed_measure_raises(tmp_path):
+    deck = DIVIDER.replace("op\n", "op\ntran 1u 10u\nmeas tran late when v(out)=5\n")
+    with pytest.raises(SimulationError, match=r"meas.*late.*failed"):
+        spice.run(deck, tmp_path)
+
+
+def test_run_past_time_out_raises(tmp_path):
+    deck = DIVIDER.replace("op\n", "tran 1p 1\n")
+    with pytest.raises(SimulationError, match="time-out"):
+        spice.run(deck, tmp_path, timeout=0.5)
+
+
+def test_run_without_ngspice_on_path_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError, match="not on PATH"):
+        spice.run(DIVIDER, tmp_path)
+
+
+def test_run_with_non_zero_exit_raises(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho 'Circuit: fake'\nexit 3\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", str(fake.parent))
+    with pytest.raises(SimulationError, match="exited with 3"):
+        spice.run(DIVIDER, tmp_path)
+
+
+def test_committed_wrdata_cases_match_a_fresh_run(tmp_path):
+    spice.run((CASES / "wrdata_forms.sp").read_text(), tmp_path)
+    for name in ["ac_pairs", "ac_single", "tran_pairs", "tran_single", "noise"]:
+        fresh = spice.read_wrdata(tmp_path / f"wrdata_{name}.txt")
+        committed = spice.read_wrdata(CASES / f"wrdata_{name}.txt")
+        np.testing.assert_allclose(fresh, committed, rtol=1e-6, atol=1e-15, err_msg=name)
+
+
+# logs
+
+@pytest.mark.parametrize("case, quoted", [
+    ("log_modelname.txt", r"could not find a valid modelname \(after: m\.xm\.msky130_fd_pr__nfet"),
+    ("log_singular.txt", r"singular matrix:\s+check node l1#branch"),
+    ("log_timestep.txt", r"Timestep too small.*x1\.x"),
+    ("log_meas_failed.txt", r"\.meas tran tnever .* failed!"),
+])
+def test_faulty_logs_raise_quoting_the_fault(case, quoted):
+    with pytest.raises(SimulationError, match=quoted):
+        spice.check_log((CASES / case).read_text())
+
+
+def test_clean_log_passes_and_figure_names_with_error_are_kept():
+    log = (CASES / "log_clean.txt").read_text()
+    spice.check_log(log)
+    values = spice.figures(log, ["vmax", "tdelay", "vmax_v", "f0_error_pct", "gain_db"])
+    assert values == pytest.approx({
+        "vmax": 0.9816759, "tdelay": 6.931367e-07, "vmax_v": 0.981676,
+        "f0_error_pct": -1.83241, "gain_db": -1.05})
+
+
+def test_plain_error_line_raises():
+    with pytest.raises(SimulationError, match="line 2: Error: unknown subckt"):
+        spice.check_log("Circuit: case\nError: unknown subckt: x1 a b diffpair\n")
+
+
+# figures
+
+def test_missing_and_unparsable_figures_raise():
+    log = "tnever = \ngain_db = nan\nband = 3.1 MHz\nf0_mhz = 2.99\n"
+    with pytest.raises(SimulationError, match="dr_db is missing"):
+        spice.figures(log, ["f0_mhz", "dr_db"])
+    for name in ["tnever", "gain_db"]:
+        with pytest.raises(SimulationError, match=f"{name} = .* is not a number"):
+            spice.figures(log, [name])
+    assert spice.figures(log, ["band", "F0_MHZ"]) == {"band": 3.1, "F0_MHZ": 2.99}
+
+
+def test_figure_printed_twice_takes_the_last_value():
+    assert spice.figures("code = 7\ncode = 8\n", ["code"]) == {"code": 8.0}
+
+
+# wrdata files
+
+def test_ac_pairs_and_single_scale_read_alike_as_complex():
+    pairs = spice.read_wrdata(CASES / "wrdata_ac_pairs.txt", columns=["v(out)", "v(in)"])
+    single = spice.read_wrdata(CASES / "wrdata_ac_single.txt", columns=2)
+    np.testing.assert_array_equal(pairs, single)
+    assert pairs.shape == (5, 3)
+
+    # compare with the RC corner at 159 kHz
+    freq = pairs[:, 0].real
+    expected = 1 / (1 + 2j * math.pi * freq * 1e3 * 1e-9)
+    np.testing.assert_allclose(pairs[:, 1], expected, rtol=1e-6)
+    np.testing.assert_allclose(pairs[:, 2], 1.0)
+
+
+def test_tran_pairs_and_single_scale_read_alike_as_real():
+    pairs = spice.read_wrdata(CASES / "wrdata_tran_pairs.txt", columns=["v(out)", "v(in)"])
+    single = spice.read_wrdata(CASES / "wrdata_tran_single.txt", columns=["V(OUT)", "v(in)"])
+    np.testing.assert_array_equal(pairs, single)
+    assert pairs.dtype == float
+    np.testing.assert_allclose(pairs[1:, 1], 1 - np.exp(-pairs[1:, 0] / 1e-6), rtol=2e-2)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("wrdata_missing.txt", "missing"),
+    ("wrdata_empty.txt", "empty"),
+    ("wrdata_text.txt", "is not a number|entries under"),
+    ("wrdata_nan.txt", "line 4: NaN"),
+    ("wrdata_short_row.txt", "line 4: 2 entries under a header of 3"),
+    ("wrdata_garbled.txt", "'7.7686x840e-01' is not a number"),
+    ("wrdata_no_header.txt", "set wr_vecnames"),
+])
+def test_bad_wrdata_files_raise(case, message):
+    with pytest.raises(SimulationError, match=message):
+        spice.read_wrdata(CASES / case)
+
+
+def test_wrdata_with_other_vectors_than_asked_raises():
+    with pytest.raises(SimulationError, match="2 vectors .* expected 3"):
+        spice.read_wrdata(CASES / "wrdata_tran_single.txt", columns=3)
+    with pytest.raises(SimulationError, match=r"expected \['v\(outp\)'"):
+        spice.read_wrdata(CASES / "wrdata_tran_single.txt", columns=["v(outp)", "v(in)"])
+
+
+def test_wrdata_with_a_scale_that_disagrees_raises(tmp_path):
+    path = tmp_path / "scale.txt"
+    path.write_text(" time v(a) time v(b)\n 0 1 0 2\n 1e-9 1 2e-9 2\n")
+    with pytest.raises(SimulationError, match="repeats the scale"):
+        spice.read_wrdata(path)

@@ -31,7 +31,7 @@ r2 r3:
 	signoff sim $(CONFIG) biquad_ac --corner typical
 
 r4:
-	signoff sim $(CONFIG) biquad_pz --corner typical
+	signoff sim $(CONFIG) poles --corner typical
 	signoff sim $(CONFIG) stability --corner typical
 
 r5:

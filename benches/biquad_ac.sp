@@ -6,8 +6,8 @@ Low biquad AC
 .include ../design/biquad_hi.sp
 
 * bias and rails at code 8
-Xbias vdd 0 0 0 0 vdd irail igm iout bias
-Xrail vdd 0 vl vgp irail rail
+Xbias vdd 0 0 0 0 vdd irail igm iout ishift bias
+Xrail vdd 0 vl vgp irail ishift rail
 vdd vdd 0 {vdd}
 vigm igm 0 0
 viout iout 0 0

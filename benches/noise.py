@@ -1,5 +1,6 @@
 """Dynamic range from the output noise in the passband."""
 
+import math
 import re
 from collections import defaultdict
 
@@ -14,15 +15,26 @@ SHARES_SHOWN = 12
 
 
 def shares(log):
-    """Output noise power by bdpair or resistor, from the integrated per-device totals."""
+    """Output noise power by bdpair, or by block outside the core, from the per-device totals.
+
+    ngspice prints a MOS as onoise_total.m.PATH.MODEL and a resistor as
+    onoise_total_r.PATH.BODY, each followed by its separate generators, which
+    are skipped. A device whose total is NaN is listed apart.
+    """
     power = defaultdict(float)
-    for name, value in re.findall(r"^onoise_total_(\S+?)\s*=\s*(\S+)", log, re.M):
-        if name.endswith(("_1overf", "_thermal", "_shot", "_id", "_rd", "_rs", "_rg", "_corl")):
-            continue
+    unread = []
+    for name, value in re.findall(r"^onoise_total[._]([mr]\.\S+)\s*=\s*(\S+)", log, re.M):
         parts = name.split(".")
-        owner = ".".join(parts[1:-2]) if parts[0] == "m" and len(parts) > 3 else name
+        generator = (parts[0] == "m" and not parts[-1].startswith("msky130")) or \
+            (parts[0] == "r" and re.search(r"_(thermal|1overf)$", name))
+        if generator:
+            continue
+        owner = ".".join(parts[1:-2])
+        if not math.isfinite(float(value)):
+            unread.append(owner)
+            continue
         power[owner] += float(value) ** 2
-    return power
+    return power, unread
 
 
 def noise(corner):
@@ -45,9 +57,11 @@ def noise(corner):
     table = spice.read_wrdata(folder / "noise.txt", ["onoise_spectrum"])
     rms = measure.integrated_noise(table[:, 0], table[:, 1], *BAND_HZ)
 
-    power = shares(log)
+    power, unread = shares(log)
     if not power:
         raise spice.SimulationError("the noise run printed no per-device totals")
+    for owner in unread:
+        print(f"noise share: {owner} gave no total (NaN); its spectrum is in the band figure", flush=True)
     total = sum(power.values())
     for owner, value in sorted(power.items(), key=lambda item: -item[1])[:SHARES_SHOWN]:
         print(f"noise share: {owner} {100 * value / total:.1f} %", flush=True)

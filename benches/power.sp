@@ -12,7 +12,8 @@ rmn cm inn 1k
 set num_threads=1
 tran 10n 20u
 meas tran isupply avg i(vdd) from=10u to=20u
-let supply_mw = -isupply*{vdd}*1000
+meas tran vsupply avg v(vdd) from=10u to=20u
+let supply_mw = -isupply*vsupply*1000
 echo "supply_mw = $&supply_mw"
 .endc
 .end

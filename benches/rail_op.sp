@@ -10,8 +10,8 @@ vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 1
 
 * set code 8 and load igm and iout with nfet diodes
-Xbias vdd 0 0 0 0 vdd irail igm iout bias
-Xrail vdd 0 vl vgp irail rail
+Xbias vdd 0 0 0 0 vdd irail igm iout ishift bias
+Xrail vdd 0 vl vgp irail ishift rail
 vgm igm gmload 0
 vout iout outload 0
 Xgmload gmload gmload 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 nf=5 ad=0.725 as=0.725 pd=7.9 ps=7.9

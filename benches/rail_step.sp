@@ -11,8 +11,8 @@ vsupply supply 0 pwl(0 0 10u {vdd} 150u {vdd} 151u {vdd+vstep})
 rsupply supply vdd 0.5
 
 * set code 8 and load igm and iout with nfet diodes
-Xbias vdd 0 0 0 0 vdd irail igm iout bias
-Xrail vdd 0 vl vgp irail rail
+Xbias vdd 0 0 0 0 vdd irail igm iout ishift bias
+Xrail vdd 0 vl vgp irail ishift rail
 Xgmload igm igm 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 nf=5 ad=0.725 as=0.725 pd=7.9 ps=7.9
 Xoutload iout iout 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 nf=5 ad=0.725 as=0.725 pd=7.9 ps=7.9
 

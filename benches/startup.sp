@@ -10,9 +10,9 @@ vsupply supply 0 pwl(0 0 1u 0 11u {vdd})
 rsupply supply vdd 1
 
 * set code 8, with trim3 riding on the supply
-Xbias vdd 0 0 0 0 vdd irail igm iout bias
+Xbias vdd 0 0 0 0 vdd irail igm iout ishift bias
 vrail irail railpin 0
-Xrail vdd 0 vl vgp railpin rail
+Xrail vdd 0 vl vgp railpin ishift rail
 vgm igm gmload 0
 vout iout outload 0
 Xgmload gmload gmload 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 nf=5 ad=0.725 as=0.725 pd=7.9 ps=7.9
@@ -31,6 +31,9 @@ set num_threads=1
 tran 20n 60u
 echo "startup: supply ramp from 1 to 11 us"
 
+* follow the forward well bias too, since vl alone hides a slow shift current
+let well = v(vl) - v(xunit)
+
 * find when the supply reaches 90 %
 meas tran vdd_final avg v(vdd) from=55u to=60u
 let t90 = 1000u
@@ -40,7 +43,7 @@ meas tran t90 when v(vdd)=$&level rise=1
 * take each signal's last exit from its 1 % band
 let settle = 0
 let failed = 0
-foreach signal i(vrail) i(vgm) i(vout) v(vl)
+foreach signal i(vrail) i(vgm) i(vout) v(vl) well
   let final = 0
   meas tran final avg $signal from=55u to=60u
   let low = 0.99 * final

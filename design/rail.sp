@@ -1,6 +1,6 @@
 * Core rail and gate bias
 
-.subckt rail vdd vss vl vgp ibias
+.subckt rail vdd vss vl vgp ibias ishift
 
 * take the bias current
 * five single-finger copies of the bdpair nfet, so ibias sits at the X level
@@ -11,19 +11,18 @@ XND3 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=
 XND4 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * sink unit currents, one fifth of ibias each
-XNS vs ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNT tl ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNV tv ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNO0 vgp ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNO1 vgp ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * shift vl above the X level
-* a unit current in 100 kOhm gives 0.2 V at typical, and the drop is PTAT and scales with the trim
-XRS vl vs vss sky130_fd_pr__res_high_po w=0.5 l=148.56
+* ishift is an untrimmed 1.25 uA sink, so the 0.2 V is PTAT and holds at every code
+XRS vl ishift vss sky130_fd_pr__res_high_po w=0.5 l=237.7
 
-* compare vs with ibias
+* compare ishift with ibias
 * wide, for weak inversion at 1 uA a side
-XMA vf vs tl vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMA vf ishift tl vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMB pd ibias tl vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XPLB pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPLA vf pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

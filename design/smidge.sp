@@ -3,8 +3,8 @@
 .subckt smidge vdd vss inp inn outp outn trim0 trim1 trim2 trim3
 
 * bias and rails
-Xbias vdd vss trim0 trim1 trim2 trim3 irail igm iout bias
-Xrail vdd vss vl vgp irail rail
+Xbias vdd vss trim0 trim1 trim2 trim3 irail igm iout ishift bias
+Xrail vdd vss vl vgp irail ishift rail
 
 * signal path
 Xgm vdd vss inp inn gp gn igm gm
@@ -24,4 +24,5 @@ Cwvgp vgp vss 200f
 Cwirail irail vss 20f
 Cwigm igm vss 20f
 Cwiout iout vss 20f
+Cwishift ishift vss 20f
 .ends smidge

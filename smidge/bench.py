@@ -26,13 +26,14 @@ AC_SWEEP = "ac dec 100 200k 50Meg"
 class Corner:
     """One corner and sample, as the sign-off run sets it in the environment."""
 
-    def __init__(self, header, netlist, folder, temp, vdd, name="corner"):
+    def __init__(self, header, netlist, folder, temp, vdd, name="corner", mixer_common=MIXER_COMMON):
         self.header = Path(header).read_text()
         self.netlist = Path(netlist)
         self.folder = Path(folder)
         self.temp = float(temp)
         self.vdd = float(vdd)
         self.name = name
+        self.mixer_common = float(mixer_common)
         self.runs = 0
         if not re.search(r"^\.temp\s", self.header, re.M):
             raise spice.SimulationError(f"{header}: no .temp line in the header")
@@ -44,8 +45,10 @@ class Corner:
         if missing:
             raise spice.SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
         env = os.environ
+        # a row may set the mixer's common mode, which the chain must not depend on
         return cls(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"],
-                   env["SIGNOFF_TEMP"], env["SIGNOFF_VDD"], env.get("SIGNOFF_CORNER", "corner"))
+                   env["SIGNOFF_TEMP"], env["SIGNOFF_VDD"], env.get("SIGNOFF_CORNER", "corner"),
+                   env.get("SIGNOFF_MIXER_CM", MIXER_COMMON))
 
     def models(self, temp, vdd):
         """The header with its temperature and supply replaced."""
@@ -59,7 +62,7 @@ class Corner:
             self.models(temp, vdd),
             f".include {self.netlist}",
             f".include {TOP}",
-            fixture(code),
+            fixture(code, self.mixer_common),
             stimulus,
             ".control",
             "set num_threads=1",
@@ -83,14 +86,14 @@ def trim_levels(code):
     return ["{vdd}" if code >> bit & 1 else "0" for bit in range(4)]
 
 
-def fixture(code):
+def fixture(code, mixer_common=MIXER_COMMON):
     """The filter, its supply, its trim pins and the mixer's source impedance."""
     levels = trim_levels(code)
     return "\n".join([
         "XDUT vdd 0 inp inn outp outn t0 t1 t2 t3 smidge",
         "vdd vdd 0 {vdd}",
         *(f"vt{bit} t{bit} 0 {level}" for bit, level in enumerate(levels)),
-        f"vcm cm 0 {MIXER_COMMON}",
+        f"vcm cm 0 {mixer_common:g}",
         f"rmp mp inp {MIXER_OHMS}",
         f"rmn mn inn {MIXER_OHMS}"])
 
@@ -99,7 +102,7 @@ def mixer(ac=0.5, tones=()):
     """Mixer sources: each side carries half the differential drive."""
     lines = []
     for side, start, end, sign in (("p", "mp", "cm", 1), ("n", "cm", "mn", 1)):
-        nodes = [start] + [f"m{side}{index}" for index in range(len(tones))] + [end]
+        nodes = [start] + [f"m{side}{index}" for index in range(len(tones) - 1)] + [end]
         if not tones:
             lines.append(f"vm{side} {start} {end} dc 0 ac {ac * sign}")
             continue

@@ -5,7 +5,7 @@ CONFIG := signoff/smidge.toml
 BENCH ?= chain
 CORNER ?= typical
 
-.PHONY: all test bench signoff review r1 r2 r3 r4 r5 r6 r7 clean
+.PHONY: all test bench signoff review r1 r2 r3 r4 r5 r6 r7 plots clean
 
 all: test signoff
 
@@ -43,6 +43,13 @@ r6:
 r7:
 	signoff sim $(CONFIG) noise --corner typical
 	signoff sim $(CONFIG) power --corner typical
+
+# datasheet plots, written by doc/plots.py from fresh response runs
+plots:
+	for corner in typical slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) response --corner $$corner --samples 0 --out build/signoff/smidge.sim.response.$$corner || exit 1; \
+	done
+	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -40,12 +40,15 @@ meas ac peak_db max hdb
 meas ac h9_db find hdb at=9e6
 meas ac h30_db find hdb at=30e6
 meas ac h15_db find hdb at=15e6
+meas ac h5_db find hdb at=5e6
 meas ac x1_gain find x1 at=2.2233e6
 let atten_9mhz_db = peak_db - h9_db
 let slope_db_per_decade = (h15_db - h30_db)/log10(2)
+let slope_5_15_db_per_decade = (h5_db - h15_db)/log10(3)
 echo "peak_db = $&peak_db"
 echo "atten_9mhz_db = $&atten_9mhz_db"
 echo "slope_db_per_decade = $&slope_db_per_decade"
+echo "slope_5_15_db_per_decade = $&slope_5_15_db_per_decade"
 echo "x1_over_input = $&x1_gain"
 .endc
 .end

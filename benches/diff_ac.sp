@@ -1,18 +1,21 @@
 Differentiator half AC
-.include /tmp/models/tt.spice
+.include ../design/bias.sp
+.include ../design/rail.sp
 .include ../design/diff.sp
-.param vdd=1.8
 
-* rail levels for a 2 uA unit at typical
-vl vl 0 0.912
-vgp vgp 0 0.15
+* bias and rails at code 8
+Xbias vdd 0 0 0 0 vdd irail igm iout ishift bias
+Xrail vdd 0 vl vgp irail ishift rail
+vdd vdd 0 {vdd}
+vigm igm 0 0
+viout iout 0 0
 
 * D1 of biquad_lo fed by a unit copy, output into the next X pair
 iin 0 xin dc 0 ac 1
 XDRV vl 0 vgp xin xin bdpair n=3
 XSRC vl 0 vgp xin xs bdpair n=3
 vin xs x 0
-XD vl 0 vgp x y diff nx=3 ny=3 side=40.83
+XD vl 0 vgp x y diff nx=3 ny=3 side=35.67
 XOUT vl 0 vgp y o bdpair n=3
 vout o ol 0
 XLOAD vl 0 vgp ol ol bdpair n=3
@@ -28,7 +31,7 @@ let gxs = @m.xsrc.xmn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xsrc.xmp.msky130_fd
 let gx = gxn + gxp + gxs
 let gy = @m.xd.xy.xmn.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xd.xy.xmn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xd.xy.xmp.msky130_fd_pr__pfet_01v8[gmbs] + @m.xd.xy.xmp.msky130_fd_pr__pfet_01v8[gds]
 let go = @m.xout.xmn.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xout.xmp.msky130_fd_pr__pfet_01v8[gmbs]
-let cmim = 2e-15*(40.83+0.15)*(40.83+0.15)
+let cmim = 2e-15*(35.67+0.15)*(35.67+0.15)
 let ratio = go/gy
 let p_formula = gx*gy/(cmim*(gx+gy))/(2*pi)
 let p_old = gy/cmim/(2*pi)

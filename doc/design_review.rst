@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and a second reading of the plan found four more cases. The
+tables below keep each failing case, its severity, the fix or the reason for none, and the run that covers it here.
+Every run named is a ``signoff sim signoff/smidge.toml BENCH --corner CORNER`` run on the schematic, started by the
+``make`` target given, and its figures are those of 2026-12-23.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - R1
+     - The MIM sees 1/gX and 1/gY in series, so the differentiator's pole is gX gY / (C (gX + gY)), half of gY/C.
+     - serious
+     - Every size is fitted on measured transfers. The p of at least 3 w0 rule was dropped after the second
+       review (C1 and C2).
+     - ``make r1`` (diff_ac, D1 of biquad_lo): pole 2.33 MHz measured, 2.52 MHz from the two-node formula without
+       CY, 4.88 MHz from gY/C alone. High-frequency gain 0.435 against 0.454, alpha 28.8 ns against 28.7 ns.
+   * - R2
+     - The pole of D2 is a zero at p2 in the section output, which flattens the stopband.
+     - serious
+     - The section output is y1 + y2/rho2, with the copy ratio 1/2 close to (gX2 + gY2) / (13 gO).
+     - ``make r2`` (biquad_ac, biquad_lo alone): 19.5 dB at 9 MHz, falling 25.4 dB a decade from 5 to 15 MHz, then
+       a floor 25 to 27 dB below the peak from 15 to 30 MHz (1.1 dB a decade). Not met above 15 MHz. The chain keeps
+       23.9 to 24.2 dB at 9 MHz (response bench, three corners).
+   * - R3
+     - A low pole forces a large negative b, a large X1 swing and a high sensitivity to ratios.
+     - serious
+     - The poles sit near f0 (D1 of biquad_lo at 1.05 f0) to lower the noise, so b is negative and X1 carries
+       3.1 times the input. The sensitivity is judged through mismatch.
+     - ``make r2``: X1 over input 3.11 at 2.2233 MHz. ``make r7``: noise shares below. The response bench's 20
+       mismatch samples: worst ripple 1.96 dB at typical. The run with b and c each moved by 1 % was not made.
+   * - R4
+     - A crossed c path leaves the common mode with a right-half-plane root.
+     - serious
+     - Each half makes its own inversion in the Z mirror, and nothing crosses halves inside a loop.
+     - ``make r4``: poles bench (ngspice ``pz`` gives up on a biquad half, so the roots come from the node
+       admittance matrix), dominant pairs at 2.240 MHz Q 2.79 and 4.022 MHz Q 2.75, rightmost root below 10 MHz at
+       -0.40 MHz (typical), -0.30 (slow_cold), -0.59 (fast_hot). Stability bench, differential and common-mode
+       steps: 1.6e-6, 8.2e-6 and 6.9e-7 % left after 10 us.
+   * - R5
+     - A strong-inversion mirror diode at the output stage's input sits above VL and forward-biases the drain
+       wells of biquad_hi's output pfets.
+     - serious
+     - The output stage folds its input through a common-gate nfet with a DC sink.
+     - ``make r5`` (chain_op): the input sits 110, 109 and 136 mV below VL - 0.1 V (typical, slow_cold, fast_hot),
+       and every well's forward bias lies within 0.179 to 0.236 V.
+   * - R6
+     - IM3 products add in phase, and biquad_hi alone reaches -37.9 dBc.
+     - serious
+     - Not fixed. Both sections are driven far past their quiescent current by the test tones.
+     - ``make r6`` (twotone): -25.3 dBc at the load, -24.0 dBc at biquad_lo's output node and -25.5 dBc at
+       biquad_hi's (typical). Listed as pending.
+   * - R7
+     - Noise, IM3 and power do not close together.
+     - serious
+     - Not closed. Power is met, and the figures show the trade.
+     - ``make r7``: dynamic range 46.4 dB, supply 1.117 mW. The Y2 pairs give 30 % of the output noise, the Y1
+       pairs 15 %, the c and b copies 24 % and the Z mirrors 13 %. Listed as pending.
+   * - R8
+     - Trim and bias move the core current at the slow-hot and fast-cold crossings.
+     - moderate
+     - The rail's well shift no longer follows the trim.
+     - The crossings of the whole filter have not been run. Listed as pending.
+   * - R9
+     - Binary current steps of 5.4 % at the low codes.
+     - moderate
+     - The trim law is (31 + code) / (46 - code), with current steps of 5.3 to 5.6 %. The centre follows the
+       current with an exponent near 0.75, not 1, so the centre moves 3.9 to 4.1 % a step.
+     - bias_trim block bench at five corners. The code-by-code centre run at the fast corner and 70 C was not
+       made.
+   * - R10
+     - Nothing set the passband gain.
+     - moderate
+     - The cascade copies are sized so that the chain peaks near 0 dB.
+     - chain bench: -0.59, -0.50 and -1.28 dB at 3 MHz (typical, slow_cold, fast_hot).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - C1
+     - With p at 3 w0, D1, D2 and the c mirror form a ring of three inverting stages with a loop gain of 9.
+     - serious
+     - The poles sit near f0 and 2 f0, so the loop gain is near 2, and a 0.8 pF MIM on X1 makes that node's pole
+       dominant.
+     - Stability bench at three corners, as in R4. A one-off transient with a 1 ns, 2 uA kick into Z of biquad_lo
+       decays within 10 ns, and was not kept as a bench. Not yet run on the extracted biquad_hi.
+   * - C2
+     - The pole rule puts 52 dB of dynamic range out of reach within the current budget.
+     - serious
+     - Open. The fitted design puts the poles low, which helps, but the Y pairs still dominate the noise.
+     - noise bench: 46.3 to 46.4 dB at the three corners. Listed as pending.
+   * - C3
+     - No row bounds the passband width, so two sections tuned together pass.
+     - serious
+     - Two rows of the project's own: the -3 dB width (2.2 to 2.7 MHz) and the ripple over the whole passband. The
+       ripple between the outer maxima refuses a response with fewer than two maxima.
+     - response bench: width 2.44, 2.47, 2.40 MHz; ripple over the passband 1.10, 1.09, 1.41 dB. Tests with two
+       sections both at 3 MHz read a width of 0.68 MHz and 13.3 dB of ripple.
+   * - C4
+     - The mixer's common mode is undefined, and 0.9 V starves a PMOS pair at 1.62 V.
+     - serious
+     - The transconductor is AC-coupled on chip with its own gate bias (high-pass corner 85 to 126 kHz).
+     - gm_ac and gm_op block benches at 0.3 and 1.5 V. A row of the project's own runs the chain bench with the
+       mixer at 0.3 and 1.5 V at every corner: -0.59, -0.50 and -1.28 dB.

@@ -121,18 +121,24 @@ def width(freq, mag_db):
     return high - low
 
 
+def _band(freq, low, high, what):
+    """Mask of the sweep points strictly inside low to high, which must hold enough of them."""
+    _inside(freq, low, f"{what} start")
+    _inside(freq, high, f"{what} end")
+    inside = (freq > low) & (freq < high)
+    if np.count_nonzero(inside) < MIN_BAND_POINTS:
+        raise ValueError(
+            f"only {np.count_nonzero(inside)} points lie in the {what} {low:.6g} to "
+            f"{high:.6g} Hz, need at least {MIN_BAND_POINTS}")
+    return inside
+
+
 def _passband(freq, mag_db, centre_hz):
     freq, mag_db = _response(freq, mag_db)
     if not (math.isfinite(centre_hz) and centre_hz > 0):
         raise ValueError(f"centre must be a positive frequency, got {centre_hz}")
     low, high = PASSBAND_LOW * centre_hz, PASSBAND_HIGH * centre_hz
-    _inside(freq, low, "passband start")
-    _inside(freq, high, "passband end")
-    inside = (freq > low) & (freq < high)
-    if np.count_nonzero(inside) < MIN_BAND_POINTS:
-        raise ValueError(
-            f"only {np.count_nonzero(inside)} points lie in the passband {low:.6g} to "
-            f"{high:.6g} Hz, need at least {MIN_BAND_POINTS}")
+    inside = _band(freq, low, high, "passband")
 
     # close the band with the interpolated edge values
     ends = _log_interp(freq, mag_db, np.array([low, high]))
@@ -254,13 +260,7 @@ def integrated_noise(freq, density, f_low, f_high):
         raise ValueError("noise density must not be negative")
     if not f_low < f_high:
         raise ValueError(f"band {f_low:g} to {f_high:g} Hz is empty")
-    _inside(freq, f_low, "band start")
-    _inside(freq, f_high, "band end")
-    inside = (freq > f_low) & (freq < f_high)
-    if np.count_nonzero(inside) < MIN_BAND_POINTS:
-        raise ValueError(
-            f"only {np.count_nonzero(inside)} noise points lie in {f_low:.6g} to "
-            f"{f_high:.6g} Hz, need at least {MIN_BAND_POINTS}")
+    inside = _band(freq, f_low, f_high, "noise band")
 
     # integrate the power density with interpolated band ends
     power = density**2

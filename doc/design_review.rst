@@ -113,7 +113,7 @@ Second review
      - serious
      - Two rows of the project's own: the -3 dB width (2.2 to 2.7 MHz) and the ripple over the whole passband. The
        ripple between the outer maxima refuses a response with fewer than two maxima.
-     - response bench: width 2.44, 2.47, 2.40 MHz; ripple over the passband 1.10, 1.09, 1.41 dB. Tests with two
+     - response bench: width 2.44, 2.47 and 2.40 MHz, ripple over the passband 1.10, 1.09 and 1.41 dB. Tests with two
        sections both at 3 MHz read a width of 0.68 MHz and 13.3 dB of ripple.
    * - C4
      - The mixer's common mode is undefined, and 0.9 V starves a PMOS pair at 1.62 V.

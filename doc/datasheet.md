@@ -14,9 +14,9 @@ Every figure here comes from the schematic, in `signoff sim signoff/smidge.toml 
 | pin | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | input | mixer voltage through its 1 kOhm per side; AC-coupled on chip, so any common mode from 0 to vdd works |
-| outp, outn | output | load voltages, about 1.68 V at rest (typical); a current into the output stage's inp lowers outp |
-| trim0 to trim3 | input | static trim code, 1.8 V CMOS levels, trim0 the LSB; code 8 is the default |
+| inp, inn | input | mixer voltage through its 1 kOhm per side, AC-coupled on chip (any common mode from 0 to vdd) |
+| outp, outn | output | load voltages, about 1.68 V at rest (typical) |
+| trim0 to trim3 | input | static trim code at 1.8 V CMOS levels, trim0 the LSB, default code 8 |
 
 ## Response
 
@@ -69,9 +69,9 @@ block bench measured these figures.
 
 | item | 65 nm thesis design | smidge-baseband | reason |
 |---|---|---|---|
-| supply | 0.7 V | 1.8 V | the receiver's supply; the core runs from a local 0.93 V rail (VL), so the extra headroom goes to the bias, the transconductor and the output stage |
-| bulk-driven device | NMOS | pfet_01v8 in its own n-well | an NMOS driven at its body needs an isolated p-well, which on SKY130 means a deep n-well; every pfet already has its own well |
-| order | second and sixth order | fourth order, two biquads | the channel needs a 1 dB Chebyshev of order four; the sixth order comes later |
+| supply | 0.7 V | 1.8 V | the receiver's supply. The core runs from a local 0.93 V rail (VL), and the extra headroom serves the bias, the transconductor and the output stage |
+| bulk-driven device | NMOS | pfet_01v8 in its own n-well | an NMOS driven at its body needs an isolated p-well, which on SKY130 means a deep n-well, while every pfet already has its own well |
+| order | second and sixth order | fourth order, two biquads | the channel needs a 1 dB Chebyshev of order four, and the sixth order comes later |
 | capacitor | linear capacitor of the 65 nm process | cap_mim_m3_1 | the kit's MIM, 2 fF/um2, with its bottom plate on the low-impedance X side |
 
 ## Conditions

@@ -101,11 +101,11 @@ def fixture(code, mixer_common=MIXER_COMMON):
 def mixer(ac=0.5, tones=()):
     """Mixer sources: each side carries half the differential drive."""
     lines = []
-    for side, start, end, sign in (("p", "mp", "cm", 1), ("n", "cm", "mn", 1)):
-        nodes = [start] + [f"m{side}{index}" for index in range(len(tones) - 1)] + [end]
+    for side, start, end in (("p", "mp", "cm"), ("n", "cm", "mn")):
         if not tones:
-            lines.append(f"vm{side} {start} {end} dc 0 ac {ac * sign}")
+            lines.append(f"vm{side} {start} {end} dc 0 ac {ac}")
             continue
+        nodes = [start] + [f"m{side}{index}" for index in range(len(tones) - 1)] + [end]
         for index, (freq, amplitude) in enumerate(tones):
             lines.append(f"vm{side}{index} {nodes[index]} {nodes[index + 1]} "
                          f"dc 0 sin(0 {amplitude / 2:.6g} {freq:.6g})")

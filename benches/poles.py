@@ -34,10 +34,12 @@ def admittance(corner, code, section):
     _, log = corner.run(f"Biquad admittance {section}", code, corner.temp, corner.vdd,
                         bench.mixer(0) + "\n" + bench.injection(0) + "\n" + sources,
                         "\n".join(["op", *steps]))
-    impedance = np.zeros((len(nodes), len(nodes)), complex)
-    for index in range(len(nodes)):
-        for row in range(len(nodes)):
-            parts = spice.figures(log, [f"z{index}_{row}_re", f"z{index}_{row}_im"])
+    size = len(nodes)
+    names = [f"z{index}_{row}_{part}" for index in range(size) for row in range(size) for part in ("re", "im")]
+    parts = spice.figures(log, names)
+    impedance = np.zeros((size, size), complex)
+    for index in range(size):
+        for row in range(size):
             impedance[row, index] = parts[f"z{index}_{row}_re"] + 1j * parts[f"z{index}_{row}_im"]
     return np.linalg.inv(impedance)
 

@@ -1,5 +1,7 @@
 # smidge-baseband
 
+# benches and tests run from the venv that the README's set-up makes
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 PYTHON ?= python3
 CONFIG := signoff/smidge.toml
 BENCH ?= chain

@@ -1,10 +1,8 @@
 * Bias trim law
-.include /tmp/models/tt.spice
 .include ../design/diff.sp
 .include ../design/bias.sp
 .include ../design/rail.sp
 
-.param vdd=1.8
 .param slot=15u
 * power up over 10 us, so the run never depends on the operating point
 vsupply supply 0 pwl(0 0 10u {vdd})

@@ -1,9 +1,7 @@
 * Transconductor AC and noise
-.include /tmp/models/tt.spice
 .include ../design/diff.sp
 .include ../design/gm.sp
 
-.param vdd=1.8
 .param mixer_cm=0.3
 .param vl_level=0.912 vgp_level=0.185
 

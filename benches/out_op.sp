@@ -1,9 +1,7 @@
 * Output stage bias and two-tone
-.include /tmp/models/tt.spice
 .include ../design/diff.sp
 .include ../design/out.sp
 
-.param vdd=1.8
 .param vl_level=0.912 vgp_level=0.185
 .param tone=0
 

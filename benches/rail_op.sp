@@ -1,10 +1,8 @@
 * Rail operating point
-.include /tmp/models/tt.spice
 .include ../design/diff.sp
 .include ../design/bias.sp
 .include ../design/rail.sp
 
-.param vdd=1.8
 * power up over 10 us, so the run never depends on the operating point
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 1

@@ -1,10 +1,8 @@
 * Rail step response
-.include /tmp/models/tt.spice
 .include ../design/diff.sp
 .include ../design/bias.sp
 .include ../design/rail.sp
 
-.param vdd=1.8
 * power up over 10 us, then step the supply toward 1.8 V to stay inside 1.62 to 1.98 V
 .param vstep={vdd < 1.85 ? 0.1 : -0.1}
 vsupply supply 0 pwl(0 0 10u {vdd} 150u {vdd} 151u {vdd+vstep})

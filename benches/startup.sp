@@ -1,10 +1,8 @@
 * Bias and rail start-up
-.include /tmp/models/tt.spice
 .include ../design/diff.sp
 .include ../design/bias.sp
 .include ../design/rail.sp
 
-.param vdd=1.8
 * ramp the supply over 10 us through 1 Ohm
 vsupply supply 0 pwl(0 0 1u 0 11u {vdd})
 rsupply supply vdd 1

@@ -7,7 +7,7 @@ CONFIG := signoff/smidge.toml
 BENCH ?= chain
 CORNER ?= typical
 
-.PHONY: all test bench signoff review r1 r2 r3 r4 r5 r6 r7 plots clean
+.PHONY: all test bench signoff fit review r1 r2 r3 r4 r5 r6 r7 plots clean
 
 all: test signoff
 
@@ -22,6 +22,10 @@ bench:
 # the whole sign-off
 signoff:
 	signoff run $(CONFIG)
+
+# MIM sides of both sections fitted to the reference at typical and code 8
+fit:
+	signoff sim $(CONFIG) fit --corner typical
 
 # design review runs at the typical corner
 review: r1 r2 r4 r5 r6 r7

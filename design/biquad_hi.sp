@@ -5,10 +5,13 @@
 
 * first differentiator
 * X1 and Y1 equal, 3 units (6 uA) each, so the Y noise is referred with the least gain
-* 2.16 pF; C1 and C2 of both sections fitted on the chain to the reference at code 8
-XD1 vl vss vgp in y1 diff nx=3 ny=3 side=32.69
-* shunt on X1 damps the ring of the three inverting stages above 50 MHz
-XCX1 in vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+* 2.30 pF; C1 and C2 of both sections fitted by make fit on the chain at code 8
+XD1 vl vss vgp in y1 diff nx=3 ny=3 side=16.79
+* 0.8 pF shunt on X1 damps the ring of the three inverting stages above 50 MHz
+XCX10 in vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCX11 in vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCX12 in vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCX13 in vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * D1 outputs
 * into X2, ratio 13/3 sets the c product with the Z mirror
@@ -19,8 +22,8 @@ XOB vl vss vgp y1 z bdpair n=6
 XOW1 vl vss vgp y1 out bdpair n=4
 
 * second differentiator
-* 0.32 pF
-XD2 vl vss vgp x2 y2 diff nx=3 ny=3 side=12.54
+* 0.28 pF
+XD2 vl vss vgp x2 y2 diff nx=3 ny=3 side=5.79
 
 * D2 outputs
 * c path into Z
@@ -31,6 +34,22 @@ XOW2 vl vss vgp y2 out bdpair n=2
 * inverting Z mirror into X1, gain 2
 XZ vl vss vgp z z bdpair n=4
 XZO vl vss vgp z in bdpair n=8
+
+* estimated loads
+* n-well to substrate at 0.7 V reverse bias, 0.062 fF/um2 and 0.47 fF/um, each well 6.4 um wide and 0.5 um a unit long
+Cwell_x1 in vss 10.3f
+Cwell_y1 y1 vss 25.7f
+Cwell_x2 x2 vss 10.3f
+Cwell_y2 y2 vss 16.3f
+Cwell_z z vss 16.3f
+* MIM bottom plates, metal 3 to substrate
+Cplate_x1 in vss 23.9f
+Cplate_x2 x2 vss 6.1f
+* routing, about 150 um of metal 2 a net
+Cwire_y1 y1 vss 15f
+Cwire_x2 x2 vss 15f
+Cwire_y2 y2 vss 15f
+Cwire_z z vss 15f
 .ends biquad_hi_half
 
 .subckt biquad_hi vl vss vgp inp inn outp outn

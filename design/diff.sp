@@ -11,9 +11,13 @@ XMP out vgp vl in sky130_fd_pr__pfet_01v8 w={n*6} l=0.2 nf={n}
 .ends bdpair
 
 * input and mirror pairs with their MIM; outputs are bdpair copies gated by y
-.subckt diff vl vss vgp x y nx=3 ny=3 side=20
+.subckt diff vl vss vgp x y nx=3 ny=3 side=10
 XX vl vss vgp x x bdpair n={nx}
 XY vl vss vgp y y bdpair n={ny}
-* bottom plate on the X side, so its parasitic stays off the second pole
-XC y x sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+* the MIM as the four units of its drawn 2 x 2 array, side being one unit's
+* bottom plates on the X side, so their parasitic stays off the second pole
+XC0 y x sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+XC1 y x sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+XC2 y x sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+XC3 y x sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 .ends diff

@@ -1,0 +1,97 @@
+"""MIM fit of both sections to the reference."""
+
+import math
+import re
+
+import numpy as np
+
+from smidge import bench, measure, reference
+
+# the unit side of C1 and C2 in each section, as written on its differentiator lines
+CAPACITORS = [("biquad_lo", "XD1"), ("biquad_lo", "XD2"), ("biquad_hi", "XD1"), ("biquad_hi", "XD2")]
+FIT_HZ = np.geomspace(1.5e6, 6e6, 41)
+ITERATIONS = 8
+PERTURBATION = 0.01
+LARGEST_STEP = 0.1
+GOOD_ENOUGH_DB = 0.005
+STALLED = 0.98
+
+
+def side_pattern(section, instance):
+    """The side= entry of one differentiator line inside a section's half."""
+    return re.compile(
+        rf"(^\.subckt {section}_half\b.*?^{instance} [^\n]*?\bside=)([0-9.eE+-]+)",
+        re.MULTILINE | re.DOTALL | re.IGNORECASE)
+
+
+def read_sides(text):
+    sides = []
+    for section, instance in CAPACITORS:
+        found = side_pattern(section, instance).findall(text)
+        if len(found) != 1:
+            raise ValueError(f"{section} {instance}: expected one side= entry, found {len(found)}")
+        sides.append(float(found[0][1]))
+    return np.array(sides)
+
+
+def with_sides(text, sides):
+    for (section, instance), side in zip(CAPACITORS, sides):
+        text, count = side_pattern(section, instance).subn(rf"\g<1>{side:.4f}", text)
+        if count != 1:
+            raise ValueError(f"{section} {instance}: side= entry not replaced")
+    return text
+
+
+def misfit(corner, text, sides, label):
+    """Gain in dB against the reference over the fit band, less its mean, and the response."""
+    netlist = corner.folder / f"netlist_{label}.spice"
+    netlist.write_text(with_sides(text, sides))
+    corner.netlist = netlist
+    freq, h = bench.ac_response(corner, bench.DEFAULT_CODE, bench.SEARCH_TEMP, bench.SEARCH_VDD)
+    gain = measure.db(h)
+    difference = np.interp(np.log(FIT_HZ), np.log(freq), gain) - measure.db(reference.response(FIT_HZ))
+    return difference - difference.mean(), freq, gain
+
+
+def fit(corner):
+    text = corner.netlist.read_text()
+    sides = read_sides(text)
+    print("fit: starting sides " + ", ".join(f"{side:.4f}" for side in sides), flush=True)
+
+    # fit the log of each side by Gauss-Newton with a bounded step
+    previous = math.inf
+    for iteration in range(ITERATIONS):
+        residual, freq, gain = misfit(corner, text, sides, f"{iteration}")
+        rms = math.sqrt(np.mean(residual**2))
+        print(f"fit: iteration {iteration} misfit {rms:.4f} dB rms, centre "
+              f"{measure.centre(freq, gain) / 1e6:.4f} MHz", flush=True)
+        if rms < GOOD_ENOUGH_DB or rms > STALLED * previous:
+            break
+        previous = rms
+        jacobian = np.empty((FIT_HZ.size, sides.size))
+        for column in range(sides.size):
+            moved = sides.copy()
+            moved[column] *= math.exp(PERTURBATION)
+            shifted, _, _ = misfit(corner, text, moved, f"{iteration}_{column}")
+            jacobian[:, column] = (shifted - residual) / PERTURBATION
+        step, *_ = np.linalg.lstsq(jacobian, -residual, rcond=None)
+        step = np.clip(step, -LARGEST_STEP, LARGEST_STEP)
+        sides = sides * np.exp(step)
+        print("fit: sides " + ", ".join(f"{side:.4f}" for side in sides), flush=True)
+    else:
+        residual, freq, gain = misfit(corner, text, sides, "final")
+        rms = math.sqrt(np.mean(residual**2))
+        print(f"fit: final misfit {rms:.4f} dB rms", flush=True)
+
+    # report the response of the sides reported
+    centre = measure.centre(freq, gain)
+    figures = {f"{section[7:]}_{instance.lower()}_side_um": side
+               for (section, instance), side in zip(CAPACITORS, sides)}
+    bench.report(misfit_db=rms, f0_mhz=centre / 1e6,
+                 ripple_db=measure.ripple(freq, gain, centre),
+                 atten_9mhz_db=measure.attenuation(freq, gain, 9e6),
+                 gain_db=max(gain), **figures)
+
+
+if __name__ == "__main__":
+    bench.main(fit)

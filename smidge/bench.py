@@ -22,13 +22,19 @@ MIXER_OHMS = 1000
 MIXER_COMMON = 0.9
 AC_SWEEP = "ac dec 100 200k 50Meg"
 
+# ammeters between the transconductor and biquad_lo in the sensed top level
+SENSE_NETS = ("sensep", "sensen")
+SENSED = "i(v.xdut.vsensep) - i(v.xdut.vsensen)"
+
 
 class Corner:
     """One corner and sample, as the sign-off run sets it in the environment."""
 
-    def __init__(self, header, netlist, folder, temp, vdd, name="corner", mixer_common=MIXER_COMMON):
+    def __init__(self, header, netlist, folder, temp, vdd, name="corner", mixer_common=MIXER_COMMON,
+                 top=TOP):
         self.header = Path(header).read_text()
-        self.netlist = Path(netlist)
+        self.netlist = Path(netlist).resolve()
+        self.top = Path(top).resolve()
         self.folder = Path(folder)
         self.temp = float(temp)
         self.vdd = float(vdd)
@@ -56,12 +62,13 @@ class Corner:
         text = re.sub(r"^\.param\s+vdd\s*=.*$", "", text, flags=re.M)
         return text + f"\n.param vdd={vdd:g}\n"
 
-    def deck(self, title, code, temp, vdd, stimulus, control):
+    def deck(self, title, code, temp, vdd, stimulus, control, sensed=False):
+        top = sensed_top(self.top.read_text(), self.top) if sensed else f".include {self.top}"
         return "\n".join([
             title,
             self.models(temp, vdd),
             f".include {self.netlist}",
-            f".include {TOP}",
+            top,
             fixture(code, self.mixer_common),
             stimulus,
             ".control",
@@ -73,11 +80,62 @@ class Corner:
             ".end",
             ""])
 
-    def run(self, title, code, temp, vdd, stimulus, control):
+    def run(self, title, code, temp, vdd, stimulus, control, sensed=False):
         self.runs += 1
         folder = self.folder / f"run{self.runs:02d}"
-        log = spice.run(self.deck(title, code, temp, vdd, stimulus, control), folder)
+        log = spice.run(self.deck(title, code, temp, vdd, stimulus, control, sensed), folder)
         return folder, log
+
+
+def _instances(lines, block):
+    found = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0][0] in "xX" and words[-1].lower() == block:
+            found.append(index)
+    return found
+
+
+def sensed_top(text, source="top level"):
+    """The top level with biquad_lo's inputs fed from the transconductor's outputs through 0 V sources.
+
+    The current entering biquad_lo is then SENSED. Any departure from one
+    transconductor driving one biquad_lo on a single line each raises
+    SimulationError, so that a changed top level is never sensed in the wrong place.
+    """
+    lines = text.splitlines()
+    found = {}
+    for block in ("gm", "biquad_lo"):
+        indices = _instances(lines, block)
+        if len(indices) != 1:
+            raise spice.SimulationError(
+                f"{source}: {len(indices)} instance lines of {block}, expected exactly one")
+        index = indices[0]
+        if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+            raise spice.SimulationError(f"{source}: the {block} instance continues on the next line")
+        found[block] = index
+
+    # gm ports vdd vss inp inn outp outn ibias, biquad_lo ports vl vss vgp inp inn outp outn
+    gm = lines[found["gm"]].split()
+    section = lines[found["biquad_lo"]].split()
+    if len(gm) != 9 or len(section) != 9:
+        raise spice.SimulationError(f"{source}: gm or biquad_lo has an unexpected number of ports")
+    outputs = [net.lower() for net in gm[5:7]]
+    inputs = [net.lower() for net in section[4:6]]
+    if inputs != outputs:
+        raise spice.SimulationError(
+            f"{source}: biquad_lo's inputs {inputs} are not the transconductor's outputs {outputs}")
+    taken = set(re.findall(r"\S+", text.lower()))
+    if taken & set(SENSE_NETS):
+        raise spice.SimulationError(f"{source}: already uses a net named {' or '.join(SENSE_NETS)}")
+
+    # rewire biquad_lo's inputs through the ammeters
+    section[4:6] = SENSE_NETS
+    lines[found["biquad_lo"]] = " ".join(section)
+    ammeters = [f"vsense{side} {net} {sense} dc 0"
+                for side, net, sense in zip("pn", outputs, SENSE_NETS)]
+    lines[found["biquad_lo"] + 1:found["biquad_lo"] + 1] = ammeters
+    return "\n".join(lines) + "\n"
 
 
 def trim_levels(code):
@@ -113,13 +171,20 @@ def mixer(ac=0.5, tones=()):
 
 
 def injection(ac=0.5):
-    """Differential test current into the transconductor's output nodes."""
+    """Test current into the transconductor's output nodes, ac on each side in antiphase.
+
+    The differential current is 2 ac, so the default is 1 A differential.
+    """
     return (f"iip 0 xdut.gp dc 0 ac {ac}\n"
             f"iin 0 xdut.gn dc 0 ac {ac} 180")
 
 
 def ac_response(corner, code, temp, vdd, drive="mixer"):
-    """Frequency and differential load voltage per volt of mixer drive (or per amp injected)."""
+    """Frequency and differential load voltage per differential volt of mixer drive.
+
+    With drive="current" it is per differential amp injected at the
+    transconductor's output nodes instead.
+    """
     stimulus = mixer() + "\n" + injection(0) if drive == "mixer" else mixer(0) + "\n" + injection()
     folder, _ = corner.run(f"Filter AC ({drive})", code, temp, vdd, stimulus,
                            f"op\n{AC_SWEEP}\nlet h = v(outp) - v(outn)\nwrdata h.txt h")

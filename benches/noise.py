@@ -1,9 +1,5 @@
 """Dynamic range from the output noise in the passband."""
 
-import math
-import re
-from collections import defaultdict
-
 import numpy as np
 
 from smidge import bench, measure, spice
@@ -14,35 +10,15 @@ TONE_HZ = 3e6
 SHARES_SHOWN = 12
 
 
-def shares(log):
-    """Output noise power by bdpair, or by block outside the core, from the per-device totals.
-
-    ngspice prints a MOS as onoise_total.m.PATH.MODEL and a resistor as
-    onoise_total_r.PATH.BODY, each followed by its separate generators, which
-    are skipped. A device whose total is NaN is listed apart.
-    """
-    power = defaultdict(float)
-    unread = []
-    for name, value in re.findall(r"^onoise_total[._]([mr]\.\S+)\s*=\s*(\S+)", log, re.M):
-        parts = name.split(".")
-        generator = (parts[0] == "m" and not parts[-1].startswith("msky130")) or \
-            (parts[0] == "r" and re.search(r"_(thermal|1overf)$", name))
-        if generator:
-            continue
-        owner = ".".join(parts[1:-2])
-        if not math.isfinite(float(value)):
-            unread.append(owner)
-            continue
-        power[owner] += float(value) ** 2
-    return power, unread
+def signal_peak(corner, code):
+    """Load voltage of a TONE_AMPS-peak differential tone injected at the transconductor's output."""
+    freq, per_amp = bench.ac_response(corner, code, corner.temp, corner.vdd, drive="current")
+    return TONE_AMPS * float(np.interp(TONE_HZ, freq, np.abs(per_amp)))
 
 
 def noise(corner):
     code = bench.search(corner)
-
-    # signal at the load for a 10 uA tone at the transconductor's output
-    freq, per_amp = bench.ac_response(corner, code, corner.temp, corner.vdd, drive="current")
-    signal_peak = TONE_AMPS * np.interp(TONE_HZ, freq, np.abs(per_amp))
+    signal = signal_peak(corner, code)
 
     # output noise over the passband, with every device's share
     control = "\n".join([
@@ -57,7 +33,7 @@ def noise(corner):
     table = spice.read_wrdata(folder / "noise.txt", ["onoise_spectrum"])
     rms = measure.integrated_noise(table[:, 0], table[:, 1], *BAND_HZ)
 
-    power, unread = shares(log)
+    power, unread = spice.noise_shares(log)
     if not power:
         raise spice.SimulationError("the noise run printed no per-device totals")
     for owner in unread:
@@ -66,8 +42,8 @@ def noise(corner):
     for owner, value in sorted(power.items(), key=lambda item: -item[1])[:SHARES_SHOWN]:
         print(f"noise share: {owner} {100 * value / total:.1f} %", flush=True)
 
-    bench.report(dr_db=measure.dynamic_range_db(signal_peak, rms), noise_uv=rms * 1e6,
-                 signal_mv=signal_peak * 1e3, trim_code=code)
+    bench.report(dr_db=measure.dynamic_range_db(signal, rms), noise_uv=rms * 1e6,
+                 signal_mv=signal * 1e3, trim_code=code)
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import math
 import re
 import shutil
 import subprocess
+from collections import defaultdict
 from pathlib import Path
 
 import numpy as np
@@ -163,6 +164,33 @@ def figures(log, names):
             raise SimulationError(f"figure {name} = {text!r} is not a number")
         result[name] = float(text)
     return result
+
+
+def noise_shares(log):
+    """Output noise power by bdpair, or by block outside the core, from the per-device totals.
+
+    ngspice prints a MOS as onoise_total.m.PATH.MODEL and a resistor as
+    onoise_total_r.PATH.BODY, each followed by its separate generators, which
+    are skipped, and each total is an rms voltage. Devices outside the filter
+    (the mixer's resistors) are left out. Returns the power by owner and the
+    owners of devices whose total is NaN, which are listed apart.
+    """
+    power = defaultdict(float)
+    unread = []
+    for name, value in re.findall(r"^onoise_total[._]([mr]\.\S+)\s*=\s*(\S+)", log, re.M):
+        parts = name.split(".")
+        generator = (parts[0] == "m" and not parts[-1].startswith("msky130")) or \
+            (parts[0] == "r" and re.search(r"_(thermal|1overf)$", name))
+        if generator:
+            continue
+        if not _is_number(value):
+            raise SimulationError(f"noise total of {name} = {value!r} is not a number")
+        owner = ".".join(parts[1:-2])
+        if not math.isfinite(float(value)):
+            unread.append(owner)
+            continue
+        power[owner] += float(value) ** 2
+    return dict(power), unread
 
 
 def _is_number(text):

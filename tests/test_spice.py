@@ -169,3 +169,41 @@ def test_wrdata_with_a_scale_that_disagrees_raises(tmp_path):
     path.write_text(" time v(a) time v(b)\n 0 1 0 2\n 1e-9 1 2e-9 2\n")
     with pytest.raises(SimulationError, match="repeats the scale"):
         spice.read_wrdata(path)
+
+
+# noise totals
+
+def test_noise_shares_of_a_captured_log():
+    power, unread = spice.noise_shares((CASES / "log_noise_shares.txt").read_text())
+
+    # MOS owners by bdpair, resistors and bias devices by block, mixer and input lines left out
+    assert unread == ["xdut.xbias"]
+    assert sorted(power) == [
+        "xdut.xbias", "xdut.xgm", "xdut.xhi.xn.xd2.xy", "xdut.xhi.xp.xd2.xy", "xdut.xhi.xp.xoc",
+        "xdut.xlo.xn.xd2.xy", "xdut.xlo.xp.xd2.xy", "xdut.xout", "xdut.xrail"]
+
+    # the sum of squares of one bdpair's two MOS totals, and of the transconductor's devices
+    pair = 6.9083338746e-05**2 + 6.4667060560e-05**2
+    assert power["xdut.xhi.xp.xd2.xy"] == pytest.approx(pair, rel=1e-9)
+    transconductor = [8.1911633835e-06, 8.1911633835e-06, 1.3805876944e-05,
+                      2.7713032808e-06, 8.8938474064e-08, 1.7070390388e-05, 2.8296639640e-06,
+                      1.4710300700e-05, 2.4384449825e-06]
+    assert power["xdut.xgm"] == pytest.approx(sum(value**2 for value in transconductor), rel=1e-9)
+
+    # shares of the total
+    total = sum(power.values())
+    assert total == pytest.approx(3.6541589e-08, rel=1e-7)
+    shares = {owner: 100 * value / total for owner, value in power.items()}
+    assert shares == pytest.approx({
+        "xdut.xbias": 0.0, "xdut.xgm": 2.3377, "xdut.xhi.xn.xd2.xy": 24.5045,
+        "xdut.xhi.xp.xd2.xy": 24.5045, "xdut.xhi.xp.xoc": 9.9737, "xdut.xlo.xn.xd2.xy": 16.8316,
+        "xdut.xlo.xp.xd2.xy": 16.8316, "xdut.xout": 5.0164, "xdut.xrail": 0.0}, abs=1e-4)
+
+
+def test_noise_shares_of_a_garbled_or_empty_log():
+    log = (CASES / "log_noise_shares.txt").read_text()
+    garbled = log.replace("= 1.3805876944e-05", "= 1.3805x76944e-05")
+    assert garbled != log
+    with pytest.raises(SimulationError, match="xptail_p.* is not a number"):
+        spice.noise_shares(garbled)
+    assert spice.noise_shares("Circuit: filter noise\n") == ({}, [])

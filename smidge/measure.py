@@ -18,6 +18,10 @@ MAIN_LOBE_BINS = {"blackmanharris": 4, "hann": 2, "boxcar": 1}
 # Samples per period of the highest tone on the uniform grid
 GRID_POINTS_PER_PERIOD = 20
 
+# A tone this far under the other one, or under the record's swing, is taken as
+# missing from a two-tone record
+MISSING_TONE_DB = 40
+
 
 def _response(freq, values, name="mag_db"):
     freq = np.asarray(freq, dtype=float)
@@ -241,9 +245,17 @@ def im3_products(t, y, f1, f2, window="blackmanharris", t_start=None):
         raise ValueError(f"tones {f1:g} and {f2:g} Hz put 2 f1 - f2 at or below DC")
     tones = [f1, f2, 2 * f1 - f2, 2 * f2 - f1]
     a1, a2, lower, upper = tone_amplitudes(t, y, tones, window=window, t_start=t_start)
-    weaker = min(a1, a2)
-    if weaker == 0:
-        raise ValueError("a fundamental is absent from the record")
+
+    # each tone must stand near the other and near the record's own swing
+    t, y = _record(t, y)
+    kept = y if t_start is None else y[t >= t_start]
+    swing = float(np.ptp(kept)) / 2
+    weaker, stronger = sorted((a1, a2))
+    floor = 10 ** (-MISSING_TONE_DB / 20)
+    if not (swing > 0 and stronger > floor * swing and weaker > floor * stronger):
+        raise ValueError(
+            f"a tone is missing from the record: tones of {a1:.4g} and {a2:.4g} peak "
+            f"in a swing of {swing:.4g}, more than {MISSING_TONE_DB} dB apart")
     with np.errstate(divide="ignore"):
         return float(20 * np.log10(lower / weaker)), float(20 * np.log10(upper / weaker))
 
@@ -277,63 +289,6 @@ def dynamic_range_db(signal_peak, noise_rms):
     if not (math.isfinite(noise_rms) and noise_rms > 0):
         raise ValueError(f"noise rms must be positive, got {noise_rms}")
     return 20 * math.log10(signal_peak / math.sqrt(2) / noise_rms)
-
-
-def settle_time(t, y, t_start, tolerance=0.01, hold_fraction=0.1):
-    """Time from t_start until y enters and stays within tolerance of its final value.
-
-    The final value is the last sample and the band is tolerance * |final|.
-    Returns math.inf when y never settles, that is when it is still outside the
-    band during the last hold_fraction of the record after t_start.
-    """
-    t, y = _record(t, y)
-    if not t[0] <= t_start < t[-1]:
-        raise ValueError(f"t_start {t_start:g} s lies outside the record {t[0]:g} to {t[-1]:g} s")
-    final = y[-1]
-    if final == 0:
-        raise ValueError("final value is zero, so a relative tolerance has no band")
-    band = tolerance * abs(final)
-    deviation = np.abs(y - final)
-    outside = np.flatnonzero((deviation > band) & (t >= t_start))
-    if outside.size == 0:
-        return 0.0
-
-    # interpolate the last entry into the band
-    last = outside[-1]
-    fraction = (deviation[last] - band) / (deviation[last] - deviation[last + 1])
-    entry = t[last] + fraction * (t[last + 1] - t[last])
-    if t[-1] - entry < hold_fraction * (t[-1] - t_start):
-        return math.inf
-    return float(max(entry, t_start) - t_start)
-
-
-def ringing_residual(t, y, t_step, t_after):
-    """Peak-to-peak ringing left t_after past a step at t_step, in percent.
-
-    The ringing is y minus its final value (the last sample), taken from
-    t_step + t_after to the end. It is scaled by the first peak of |y - y(t_step)|,
-    or by the largest excursion when the response has no peak.
-    """
-    t, y = _record(t, y)
-    if not t[0] <= t_step < t[-1]:
-        raise ValueError(f"t_step {t_step:g} s lies outside the record {t[0]:g} to {t[-1]:g} s")
-    if t_after < 0:
-        raise ValueError(f"t_after must not be negative, got {t_after:g} s")
-    tail = t >= t_step + t_after
-    if np.count_nonzero(tail) < 2:
-        raise ValueError(
-            f"record ends at {t[-1]:g} s, before t_step + t_after = {t_step + t_after:g} s")
-
-    # find the first peak of the excursion
-    before = np.interp(t_step, t, y)
-    excursion = np.abs(y[t > t_step] - before)
-    if excursion.max() == 0:
-        raise ValueError("signal does not respond to the step")
-    peaks, _ = signal.find_peaks(excursion, prominence=0.01 * excursion.max())
-    first = excursion[peaks[0]] if peaks.size else excursion.max()
-
-    deviation = y[tail] - y[-1]
-    return float(100 * (deviation.max() - deviation.min()) / first)
 
 
 def worst(*values, higher_is_worse=True):

@@ -216,9 +216,13 @@ def test_sign_swapped_tone_turns_its_phase_by_half_a_cycle():
 
 @pytest.mark.parametrize("weak_first", [True, False])
 @pytest.mark.parametrize("upper_larger", [False, True])
-def test_im3_takes_the_larger_product_against_the_weaker_tone(weak_first, upper_larger):
-    weak, strong = 4e-6, 5e-6
-    small, large = 4e-9, 4e-8
+@pytest.mark.parametrize("weak, strong, small, large", [
+    (4e-6, 5e-6, 4e-9, 4e-8),
+    # tones 6 dB apart and products 1.1 dB apart, so that either mix-up moves the figure
+    (2.5e-6, 5e-6, 2.2e-8, 2.5e-8),
+])
+def test_im3_takes_the_larger_product_against_the_weaker_tone(
+        weak_first, upper_larger, weak, strong, small, large):
     a1, a2 = (weak, strong) if weak_first else (strong, weak)
     lower, upper = (small, large) if upper_larger else (large, small)
     t = variable_steps(25e-6)
@@ -228,6 +232,70 @@ def test_im3_takes_the_larger_product_against_the_weaker_tone(weak_first, upper_
     assert products[0] == pytest.approx(20 * math.log10(lower / weak), abs=0.1)
     assert products[1] == pytest.approx(20 * math.log10(upper / weak), abs=0.1)
     assert measure.im3_dbc(t, y, 2.8e6, 3.2e6, t_start=5e-6) == pytest.approx(-40.0, abs=0.1)
+    assert measure.im3_dbc(t, y, 2.8e6, 3.2e6, t_start=5e-6) == pytest.approx(
+        20 * math.log10(large / weak), abs=0.05)
+
+
+def two_tone_record():
+    t = variable_steps(25e-6)
+    y = tones(t, [(5e-6, 2.8e6, 0.1), (4e-6, 3.2e6, 0.7), (4e-8, 2.4e6, 1.3), (4e-9, 3.6e6, -0.4)])
+    return t, y
+
+
+def garbled_text(t, y):
+    text = np.array([f"{value:.8e}" for value in y])
+    text[500] = text[500].replace("e", "x", 1)
+    return t, text
+
+
+@pytest.mark.parametrize("case, message", [
+    ("empty", "at least 4 time points"),
+    ("nothing", "1-D"),
+    ("unequal_lengths", "one length"),
+    ("two_signals", "one length"),
+    ("garbled_text", "could not convert"),
+    ("nan_signal", "NaN"),
+    ("infinite_time", "NaN or infinity"),
+    ("unsorted_time", "increasing"),
+    ("one_tone", "missing from the record"),
+    ("flat", "missing from the record"),
+    ("start_past_end", "outside the record"),
+])
+def test_im3_rejects_missing_and_garbled_records(case, message):
+    t, y = two_tone_record()
+    t_start = 5e-6
+    if case == "empty":
+        t, y = np.array([]), np.array([])
+    elif case == "nothing":
+        y = None
+    elif case == "unequal_lengths":
+        y = y[:-1]
+    elif case == "two_signals":
+        y = np.stack([y, y])
+    elif case == "garbled_text":
+        t, y = garbled_text(t, y)
+    elif case == "nan_signal":
+        y[700] = np.nan
+    elif case == "infinite_time":
+        t = t.copy()
+        t[-1] = np.inf
+    elif case == "unsorted_time":
+        t = t.copy()
+        t[[100, 101]] = t[[101, 100]]
+    elif case == "one_tone":
+        y = tones(t, [(5e-6, 2.8e6, 0.1), (4e-8, 2.4e6, 1.3)])
+    elif case == "flat":
+        y = np.full(t.size, 0.9)
+    elif case == "start_past_end":
+        t_start = 30e-6
+    with pytest.raises(ValueError, match=message):
+        measure.im3_dbc(t, y, 2.8e6, 3.2e6, t_start=t_start)
+
+
+def test_im3_of_the_intact_record_reads_its_products():
+    t, y = two_tone_record()
+    assert measure.im3_dbc(t, y, 2.8e6, 3.2e6, t_start=5e-6) == pytest.approx(-40.0, abs=0.1)
+    assert measure.im3_dbc(t, y, 3.2e6, 2.8e6, t_start=5e-6) == pytest.approx(-40.0, abs=0.1)
 
 
 def test_short_record_and_bad_tone_inputs_are_rejected():
@@ -292,81 +360,6 @@ def test_dynamic_range_of_10_ua_tone():
         measure.dynamic_range_db(10e-6, 0.0)
     with pytest.raises(ValueError, match="signal peak"):
         measure.dynamic_range_db(float("nan"), 1e-9)
-
-
-# steps
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_settle_time_of_exponential_step(sign):
-    tau, t_start = 1e-6, 2e-6
-    t = np.linspace(0, 40e-6, 40001)
-    y = 0.5 + sign * np.where(t > t_start, 1 - np.exp(-(t - t_start) / tau), 0)
-    final = 0.5 + sign * (1 - math.exp(-38))
-    expected = -tau * math.log(0.01 * abs(final))
-    assert measure.settle_time(t, y, t_start) == pytest.approx(expected, rel=2e-3)
-    assert measure.settle_time(t, y, t_start, tolerance=0.02) == pytest.approx(
-        -tau * math.log(0.02 * abs(final)), rel=2e-3)
-
-
-def test_settle_time_is_infinite_when_still_moving():
-    t = np.linspace(0, 10e-6, 10001)
-    assert measure.settle_time(t, 1 + t / 10e-6, 0.0) == math.inf
-    assert measure.settle_time(t, 1 + 0.1 * np.sin(2 * math.pi * 3e6 * t), 0.0) == math.inf
-
-
-def test_settle_time_rejects_zero_final_and_start_outside():
-    t = np.linspace(0, 10e-6, 101)
-    with pytest.raises(ValueError, match="zero"):
-        measure.settle_time(t, np.linspace(1, 0, t.size), 0.0)
-    with pytest.raises(ValueError, match="outside the record"):
-        measure.settle_time(t, 1 + t, 20e-6)
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_ringing_residual_of_decaying_ring(sign):
-    t_step, frequency, alpha = 1e-6, 3e6, 0.5e6
-    period = 1 / frequency
-    t = np.linspace(0, 30e-6, 60001)
-    x = np.clip(t - t_step, 0, None)
-    y = 0.9 + sign * 2e-6 * np.exp(-alpha * x) * np.sin(2 * math.pi * frequency * x)
-
-    # closed form for a window that opens at a zero crossing
-    t_after = 6 * period
-    expected = 100 * math.exp(-alpha * t_after) * (1 + math.exp(-alpha * period / 2))
-    assert measure.ringing_residual(t, y, t_step, t_after) == pytest.approx(expected, rel=1e-2)
-
-
-def test_ringing_residual_of_growing_ring_is_scaled_by_its_first_peak():
-    t_step, frequency, growth = 1e-6, 3e6, 0.2e6
-    omega = 2 * math.pi * frequency
-    t = np.linspace(0, t_step + 10e-6, 80001)
-    x = np.clip(t - t_step, 0, None)
-    y = 0.9 + 1e-6 * np.exp(growth * x) * np.sin(omega * x)
-
-    # peaks of exp(g x) sin(w x) sit where tan(w x) = -w / g
-    peaks = (math.pi - math.atan(omega / growth) + math.pi * np.arange(60)) / omega
-    last_two = peaks[peaks < 10e-6][-2:]
-    expected = 100 * np.exp(growth * last_two).sum() / math.exp(growth * peaks[0])
-    assert measure.ringing_residual(t, y, t_step, 2e-6) == pytest.approx(expected, rel=1e-3)
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_ringing_residual_of_monotonic_step(sign):
-    tau, t_step, end = 1e-6, 1e-6, 11e-6
-    t = np.linspace(0, end, 22001)
-    y = sign * np.where(t > t_step, 1 - np.exp(-(t - t_step) / tau), 0)
-    t_after = 2e-6
-    tail = math.exp(-(end - t_step) / tau)
-    expected = 100 * (math.exp(-t_after / tau) - tail) / (1 - tail)
-    assert measure.ringing_residual(t, y, t_step, t_after) == pytest.approx(expected, rel=1e-3)
-
-
-def test_ringing_residual_rejects_flat_and_short_records():
-    t = np.linspace(0, 10e-6, 101)
-    with pytest.raises(ValueError, match="does not respond"):
-        measure.ringing_residual(t, np.ones(t.size), 1e-6, 2e-6)
-    with pytest.raises(ValueError, match="before t_step"):
-        measure.ringing_residual(t, t, 1e-6, 20e-6)
 
 
 # worst of two

@@ -5,6 +5,7 @@ import copy
 import json
 import math
 import re
+import shlex
 import sys
 from pathlib import Path
 
@@ -406,7 +407,8 @@ def transconductor_dc(circuit):
     for device in circuit.devices:
         if device["pair"] == pair("lo", "xd1.xx") and "nfet" in device["model"]:
             device["extra"] = (3 + 8) / 3
-    circuit.saved_amps = 32e-6
+    # the X1 nfet's new 32 uA comes from the transconductor, and its nfet tails' 32 uA goes
+    circuit.saved_amps = 2 * 32e-6
 
 
 def level_to_hi(circuit):
@@ -434,7 +436,32 @@ IDEAS = [
     ("twice the level into biquad_hi", level_to_hi),
     ("half the copy into X2, twice the Z gain", c_product_in_z),
 ]
-REASONS = {}
+REASONS = {
+    "first cut, refitted": "the reference for the rows below. It lies on the plan's line of 52.2 to 52.4 dB.",
+    "nfet cascode on the copies into X2": "takes the X2 swing off the nfets of the 13-unit copy. The third-order "
+    "product hardly moves, and the pfet, which loses its margin at the X2 peaks, still sees the swing.",
+    "copies into X2 isolated from X2": "a bound for any cascode on that copy, with both devices' drains held still. "
+    "The third-order product improves by 0.4 dB only. The pfet's loss of margin at the peaks is a strong "
+    "nonlinearity that shows in the excess over third order, which is carried here as the first cut's, so a "
+    "transistor run is the only judge of it. A pfet cascode has no room under VL.",
+    "X2 pair of 6 units": "halves the X2 impedance, but D2 needs 1.75 pF to hold its transfer, and the product "
+    "rises by 1.8 dB. It costs 22 uW and loses 0.2 dB.",
+    "input at Z of both sections": "the Z mirror's gain of 2 now acts on the input, so the loop carries twice the "
+    "signal against the same sources and the output copies are halved. DR rises 3.5 dB and IM3 8.5 dB. The "
+    "net 1.5 dB is less than the 3.2 dB of a pure level change, because the Z mirrors and the output stage keep "
+    "their noise. This is the idea tried on transistors.",
+    "input at Z of biquad_lo": "raises the level in biquad_lo alone. Its product at 2.4 MHz then leads while most "
+    "of the noise still comes from biquad_hi, so it loses 0.5 dB.",
+    "input at X2 of both sections": "the output must then be taken mostly from the Y2 copies to keep a bandpass "
+    "numerator (the fit below is the best of whole units up to 16), and their noise costs 16 dB of DR.",
+    "transconductor DC in lo X1": "the 16 uA in lo X1's nfet lowers X1's impedance, so C1 grows to 8.3 pF and the b "
+    "copy to 8 units to hold Q. It saves 58 uW and loses 0.8 dB. The transconductor's loss of its nfet pair, "
+    "which carries half its signal, is not in the model.",
+    "twice the level into biquad_hi": "moves level from biquad_lo into biquad_hi, whose product at 3.6 MHz leads. "
+    "DR rises 2.5 dB and IM3 11 dB, with no net gain.",
+    "half the copy into X2, twice the Z gain": "X2 swings half as far, but the Z mirror carries twice the feedback "
+    "and noise. DR falls 3.8 dB for 2.6 dB of IM3, a loss of 3.2 dB.",
+}
 
 
 def figure(text, name):
@@ -450,6 +477,8 @@ def main():
     parser.add_argument("--noise", type=Path, required=True, help="out folder of the noise bench")
     parser.add_argument("--twotone", type=Path, required=True, help="out folder of the twotone bench")
     parser.add_argument("--power", type=Path, required=True, help="out folder of the power bench")
+    parser.add_argument("--trial", nargs=6, metavar=("IDEA", "BRANCH", "TWOTONE", "NOISE", "POWER", "RESPONSE"),
+                        help="an idea built on a branch, with the out folders of its bench runs")
     parser.add_argument("--write", type=Path, help="results file to write")
     arguments = parser.parse_args()
     report = []
@@ -470,6 +499,16 @@ def main():
     freqs = table[:, 0].real
     volts = circuit.response(freqs) * 0.5
     band = (freqs >= BAND_HZ[0]) & (freqs <= BAND_HZ[1])
+    say("## The model")
+    say()
+    say("The model is the nodal network of one half of both sections, built from each device's conductances and "
+        "capacitances at the filter's operating point (with its source and drain resistors), the MIMs, and the "
+        "transconductor's and output stage's own admittances from an AC run of those blocks. Noise is each "
+        "device's drain current noise from a run of the device alone at its own bias. Distortion is a "
+        "third-order Volterra calculation from each device's drain current as a polynomial of its gate or well "
+        "voltage and its drain voltage, fitted to a DC sweep of the device alone, with the even orders solved "
+        "in the common mode.")
+    say()
     say("## AC against the transistors")
     say()
     say(f"Current injected at X1 of biquad_lo, ngspice AC at {data['corner']}, code {data['code']}.")
@@ -494,6 +533,7 @@ def main():
     outside = sum(value for owner, value in bench_power.items() if not owner.startswith(("xdut.xlo", "xdut.xhi")))
     dr, rms, totals = circuit.dynamic_range(outside)
     bench_text = (noise_folder / "command.log").read_text()
+    dr_first = figure(bench_text, "dr_db")
     say()
     say("## Noise against the noise bench")
     say()
@@ -530,6 +570,7 @@ def main():
             if net == "load" and offsets is None:
                 offsets = [measured[k] - products[net][k] for k in range(2)]
     twotone_text = (folder(arguments.twotone, "twotone") / "command.log").read_text()
+    im3_first = figure(twotone_text, "im3_dbc")
     say()
     say(f"The twotone bench, driven through the transconductor, gives {figure(twotone_text, 'im3_dbc'):.2f} dBc at "
         f"the load, {figure(twotone_text, 'im3_lower_node_dbc'):.2f} at biquad_lo's output and "
@@ -558,6 +599,7 @@ def main():
     say("|---|---|---|---|---|---|---|---|")
     first_merit = None
     capacitors = []
+    predictions = {}
     for name, change in IDEAS:
         print(f"judging: {name}", file=sys.stderr, flush=True)
         candidate = copy.deepcopy(circuit)
@@ -579,6 +621,7 @@ def main():
                                   for section in SECTIONS for stage in (1, 2)]))
         say(f"| {name} | {mw:.3f} mW | {dr:.2f} dB | {im3:.2f} dBc | {merit:.2f} dB | {merit - first_merit:+.2f} dB | "
             f"{peak:+.2f} dB | {', '.join(moved) or 'none'} |")
+        predictions[name] = (mw, dr, im3, merit)
     say()
     say("The refitted MIMs of each idea, in pF:")
     say()
@@ -591,11 +634,41 @@ def main():
         if name in REASONS:
             say(f"- {name}: {REASONS[name]}")
 
+    if arguments.trial:
+        idea, branch, *folders = arguments.trial
+        texts = [(folder(Path(root), bench) / log).read_text() for root, bench, log in
+                 zip(folders, ("twotone", "noise", "power", "response"), ("command.log", "command.log", "run.log",
+                                                                        "command.log"))]
+        im3, dr, mw = figure(texts[0], "im3_dbc"), figure(texts[1], "dr_db"), figure(texts[2], "supply_mw")
+        merit = dr + 0.23 * abs(im3)
+        first = dr_first + 0.23 * abs(im3_first)
+        say()
+        say("## Trial on transistors")
+        say()
+        code = figure(texts[3], "trim_code")
+        centre = float(re.search(rf"code {code:.0f} gives (\S+) MHz", texts[3]).group(1))
+        say(f"Branch {branch}, {idea}, at typical on the schematic (runs {', '.join(folders)}). The trimmed centre is "
+            f"{centre:.4f} MHz at code {code:.0f}, the ripple {figure(texts[3], 'ripple_db'):.2f} dB between the "
+            f"outer maxima and {figure(texts[3], 'band_ripple_db'):.2f} dB over the band, width "
+            f"{figure(texts[3], 'width_mhz'):.2f} MHz.")
+        say()
+        say("| | power | DR | IM3 | DR + 0.23 abs(IM3) | change |")
+        say("|---|---|---|---|---|---|")
+        say(f"| first cut, transistors | {first_mw:.3f} mW | {dr_first:.2f} dB | {im3_first:.2f} dBc | {first:.2f} dB | |")
+        model = predictions[idea]
+        say(f"| {idea}, model | {model[0]:.3f} mW | {model[1]:.2f} dB | {model[2]:.2f} dBc | {model[3]:.2f} dB | "
+            f"{model[3] - first_merit:+.2f} dB |")
+        say(f"| {idea}, transistors | {mw:.3f} mW | {dr:.2f} dB | {im3:.2f} dBc | {merit:.2f} dB | {merit - first:+.2f} dB |")
+        say()
+        say(f"DR agrees within {abs(dr - model[1]):.2f} dB. The model's IM3 is {im3 - model[2]:.1f} dB optimistic, "
+            "because the excess over third order grows with the swing and the model carries the first cut's.")
+
     if arguments.write:
-        run = (f"python3 doc/line_model.py {arguments.line} --noise {arguments.noise} "
-               f"--twotone {arguments.twotone} --power {arguments.power}")
-        arguments.write.write_text(f"Written by `{run}` from runs on the schematic at {data['corner']}.\n\n"
-                                   + "\n".join(report) + "\n")
+        run = shlex.join(word for index, word in enumerate(sys.argv)
+                         if word != "--write" and sys.argv[index - 1] != "--write")
+        arguments.write.write_text(
+            f"Written by `python3 {run}`, from `signoff sim signoff/smidge.toml BENCH --corner {data['corner']} "
+            f"-j 2 --out FOLDER` runs on the schematic (line with --schematic).\n\n" + "\n".join(report) + "\n")
 
 
 if __name__ == "__main__":

@@ -390,6 +390,14 @@ def input_at_z(circuit):
         circuit.units[pair(section, "xow1")], circuit.units[pair(section, "xow2")] = ow1, ow2
 
 
+def input_at_z_held(circuit):
+    """Input at Z, with biquad_lo's Y1 copy one unit smaller than line-try1's."""
+    input_at_z(circuit)
+    circuit.units[pair("lo", "xow1")], circuit.units[pair("lo", "xow2")] = 3, 2
+    circuit.units[pair("hi", "xow1")], circuit.units[pair("hi", "xow2")] = 3, 2
+    circuit.held_sections = ()
+
+
 def input_at_z_lo(circuit):
     move_input(circuit, "lo", "z")
     circuit.units[pair("lo", "xow1")], circuit.units[pair("lo", "xow2")] = 3, 2
@@ -430,6 +438,7 @@ IDEAS = [
     ("copies into X2 isolated from X2", cascode_both),
     ("X2 pair of 6 units", wider_x2),
     ("input at Z of both sections", input_at_z),
+    ("input at Z of both sections, lo Y1 copy at 3 units", input_at_z_held),
     ("input at Z of biquad_lo", input_at_z_lo),
     ("input at X2 of both sections", input_at_x2),
     ("transconductor DC in lo X1", transconductor_dc),
@@ -447,13 +456,17 @@ REASONS = {
     "X2 pair of 6 units": "halves the X2 impedance, but D2 needs 1.75 pF to hold its transfer, and the product "
     "rises by 1.8 dB. It costs 22 uW and loses 0.2 dB.",
     "input at Z of both sections": "the Z mirror's gain of 2 now acts on the input, so the loop carries twice the "
-    "signal against the same sources and the output copies are halved. DR rises 3.5 dB and IM3 8.5 dB. The "
-    "net 1.5 dB is less than the 3.2 dB of a pure level change, because the Z mirrors and the output stage keep "
-    "their noise. This is the idea tried on transistors.",
+    "signal against the same sources and the output copies are about halved. DR rises 3.5 dB and IM3 8.5 dB. "
+    "Most of the 1.5 dB comes from the chain gain, which whole units leave 1 dB above the refitted first "
+    "cut's in the model and 2 dB above on transistors (line-try1).",
+    "input at Z of both sections, lo Y1 copy at 3 units": "the same with biquad_lo's Y1 copy at 3 "
+    "units, which puts the chain gain about 1.2 dB below the first cut's instead of 1 dB above (line-try2). "
+    "The two trials bracket the first cut's gain, and between them the idea gains a few tenths of a dB, so it "
+    "moves the point along a line of level rather than moving the line.",
     "input at Z of biquad_lo": "raises the level in biquad_lo alone. Its product at 2.4 MHz then leads while most "
     "of the noise still comes from biquad_hi, so it loses 0.5 dB.",
     "input at X2 of both sections": "the output must then be taken mostly from the Y2 copies to keep a bandpass "
-    "numerator (the fit below is the best of whole units up to 16), and their noise costs 16 dB of DR.",
+    "numerator (the best whole units up to 16 before the gain is held), and their noise costs 16 dB of DR.",
     "transconductor DC in lo X1": "the 16 uA in lo X1's nfet lowers X1's impedance, so C1 grows to 8.3 pF and the b "
     "copy to 8 units to hold Q. It saves 58 uW and loses 0.8 dB. The transconductor's loss of its nfet pair, "
     "which carries half its signal, is not in the model.",
@@ -477,7 +490,8 @@ def main():
     parser.add_argument("--noise", type=Path, required=True, help="out folder of the noise bench")
     parser.add_argument("--twotone", type=Path, required=True, help="out folder of the twotone bench")
     parser.add_argument("--power", type=Path, required=True, help="out folder of the power bench")
-    parser.add_argument("--trial", nargs=6, metavar=("IDEA", "BRANCH", "TWOTONE", "NOISE", "POWER", "RESPONSE"),
+    parser.add_argument("--response", type=Path, help="out folder of the first cut's response bench")
+    parser.add_argument("--trial", nargs=6, action="append", metavar=("IDEA", "BRANCH", "TWOTONE", "NOISE", "POWER", "RESPONSE"),
                         help="an idea built on a branch, with the out folders of its bench runs")
     parser.add_argument("--write", type=Path, help="results file to write")
     arguments = parser.parse_args()
@@ -630,38 +644,48 @@ def main():
     for name, values in capacitors:
         say(f"| {name} | " + " | ".join(f"{value * 1e12:.3f}" for value in values) + " |")
     say()
+    say("The figure rewards the signal level in the loops. Twice the level moves DR by 6 dB and IM3 by 12 dB, "
+        "3.2 dB up the figure, while scaling the core current leaves it in place, so every row must be read with "
+        "its chain peak, whose whole units move it by up to 1.5 dB.")
+    say()
     for name, _ in IDEAS:
         if name in REASONS:
             say(f"- {name}: {REASONS[name]}")
 
     if arguments.trial:
-        idea, branch, *folders = arguments.trial
+        say()
+        say("## Trials on transistors")
+        say()
+        say("| trial | power | DR | IM3 | DR + 0.23 abs(IM3) | change | centre | ripple | band ripple | gain at 3 MHz |")
+        say("|---|---|---|---|---|---|---|---|---|---|")
+        first = dr_first + 0.23 * abs(im3_first)
+        response = (folder(arguments.response, "response") / "command.log").read_text()
+        code = figure(response, "trim_code")
+        centre = float(re.search(rf"code {code:.0f} gives (\S+) MHz", response).group(1))
+        say(f"| first cut, transistors | {first_mw:.3f} mW | {dr_first:.2f} dB | {im3_first:.2f} dBc | {first:.2f} dB | "
+            f"| {centre:.4f} MHz | {figure(response, 'ripple_db'):.2f} dB | {figure(response, 'band_ripple_db'):.2f} dB "
+            f"| {figure(response, 'gain_db'):+.2f} dB |")
+    for idea, branch, *folders in arguments.trial or []:
         texts = [(folder(Path(root), bench) / log).read_text() for root, bench, log in
                  zip(folders, ("twotone", "noise", "power", "response"), ("command.log", "command.log", "run.log",
                                                                         "command.log"))]
         im3, dr, mw = figure(texts[0], "im3_dbc"), figure(texts[1], "dr_db"), figure(texts[2], "supply_mw")
         merit = dr + 0.23 * abs(im3)
-        first = dr_first + 0.23 * abs(im3_first)
-        say()
-        say("## Trial on transistors")
-        say()
         code = figure(texts[3], "trim_code")
         centre = float(re.search(rf"code {code:.0f} gives (\S+) MHz", texts[3]).group(1))
-        say(f"Branch {branch}, {idea}, at typical on the schematic (runs {', '.join(folders)}). The trimmed centre is "
-            f"{centre:.4f} MHz at code {code:.0f}, the ripple {figure(texts[3], 'ripple_db'):.2f} dB between the "
-            f"outer maxima and {figure(texts[3], 'band_ripple_db'):.2f} dB over the band, width "
-            f"{figure(texts[3], 'width_mhz'):.2f} MHz.")
-        say()
-        say("| | power | DR | IM3 | DR + 0.23 abs(IM3) | change |")
-        say("|---|---|---|---|---|---|")
-        say(f"| first cut, transistors | {first_mw:.3f} mW | {dr_first:.2f} dB | {im3_first:.2f} dBc | {first:.2f} dB | |")
         model = predictions[idea]
-        say(f"| {idea}, model | {model[0]:.3f} mW | {model[1]:.2f} dB | {model[2]:.2f} dBc | {model[3]:.2f} dB | "
-            f"{model[3] - first_merit:+.2f} dB |")
-        say(f"| {idea}, transistors | {mw:.3f} mW | {dr:.2f} dB | {im3:.2f} dBc | {merit:.2f} dB | {merit - first:+.2f} dB |")
+        say(f"| {branch}, model | {model[0]:.3f} mW | {model[1]:.2f} dB | {model[2]:.2f} dBc | {model[3]:.2f} dB | "
+            f"{model[3] - first_merit:+.2f} dB | | | | |")
+        say(f"| {branch}, transistors | {mw:.3f} mW | {dr:.2f} dB | {im3:.2f} dBc | {merit:.2f} dB | "
+            f"{merit - first:+.2f} dB | {centre:.4f} MHz | {figure(texts[3], 'ripple_db'):.2f} dB | "
+            f"{figure(texts[3], 'band_ripple_db'):.2f} dB | {figure(texts[3], 'gain_db'):+.2f} dB |")
+    if arguments.trial:
         say()
-        say(f"DR agrees within {abs(dr - model[1]):.2f} dB. The model's IM3 is {im3 - model[2]:.1f} dB optimistic, "
-            "because the excess over third order grows with the swing and the model carries the first cut's.")
+        say("Each trial's runs are its twotone, noise, power and response benches at typical "
+            f"({'; '.join(', '.join(trial[2:]) for trial in arguments.trial)}). The model's change is against "
+            f"its refitted first cut, the transistors' against the first cut ({arguments.response} for its response). "
+            "The model's IM3 is optimistic by 2 to 3 dB at these swings, because the excess over third order grows "
+            "with the swing and the model carries the first cut's.")
 
     if arguments.write:
         run = shlex.join(word for index, word in enumerate(sys.argv)

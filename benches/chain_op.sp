@@ -2,8 +2,15 @@ Filter operating point
 .include ../design/smidge.sp
 
 * default trim code 8, mixer idle at 0.9 V through 1 kOhm per side
-XDUT vdd 0 inp inn outp outn 0 0 0 vdd smidge
+XDUT vdd 0 inp inn outp outn trim0 trim1 trim2 trim3 smidge
 vdd vdd 0 {vdd}
+
+* drive the trim pins from one code level, so that a dc sweep steps every code
+vcode code 0 8
+btrim0 trim0 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+btrim1 trim1 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+btrim2 trim2 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+btrim3 trim3 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
 vcm cm 0 0.9
 rmp cm inp 1k
 rmn cm inn 1k
@@ -48,5 +55,32 @@ let well_max_v = maximum(wells)
 let well_min_v = minimum(wells)
 echo "well_bias_max_v = $&well_max_v"
 echo "well_bias_min_v = $&well_min_v"
+
+* gate bias over vss, and the well shift against the X level at irail
+let vgp_v = v(xdut.vgp)
+let vgp_margin_mv = 1000*v(xdut.vgp)
+let shift_v = vl - v(xdut.irail)
+echo "vgp_v = $&vgp_v"
+echo "vgp_margin_mv = $&vgp_margin_mv"
+echo "shift_v = $&shift_v"
+
+* repeat at every code, since vgp is lowest at the low codes
+dc vcode 0 15 1
+let gate = v(xdut.vgp)
+let shift = v(xdut.vl) - v(xdut.irail)
+let code = 0
+while code < 16
+  let value = gate[code]
+  let shift_now = shift[code]
+  echo "vgp_v_code$&code = $&value"
+  echo "shift_v_code$&code = $&shift_now"
+  let code = code + 1
+end
+let vgp_min_v = vecmin(gate)
+let shift_min_v = vecmin(shift)
+let shift_max_v = vecmax(shift)
+echo "vgp_min_v = $&vgp_min_v"
+echo "shift_min_v = $&shift_min_v"
+echo "shift_max_v = $&shift_max_v"
 .endc
 .end

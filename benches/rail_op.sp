@@ -61,8 +61,10 @@ let supply_ua = -supply * 1e6
 let core_ua = (core1_i + core2_i + core3_i + core4_i + core5_i + unit_n) * 1e6
 let own_ua = supply_ua - core_ua - (gm_i + out_i) * 1e6
 let xerr_mv = (x_v - xref_v) * 1e3
+let vgp_margin_mv = vgp_v * 1e3
 echo "vl_v = $&vl_v"
 echo "vgp_v = $&vgp_v"
+echo "vgp_margin_mv = $&vgp_margin_mv"
 echo "x_v = $&x_v"
 echo "well_bias_v = $&well_v"
 echo "x_error_mv = $&xerr_mv"

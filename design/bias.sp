@@ -25,7 +25,8 @@ XMC2 pb vc d2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17
 * eight times M1
 XM2 d2 nb r0 vss sky130_fd_pr__nfet_01v8_lvt w=384 l=2 nf=192 ad=111.4 as=111.4 pd=879.4 ps=879.4
 * untrimmed, so that igm, iout and ishift hold at every code
-XR r0 vss vss sky130_fd_pr__res_high_po w=1 l=338.4
+* 110 kOhm, as wide as the rail's shift resistors
+XR r0 vss vss sky130_fd_pr__res_high_po w=0.35 l=109.9
 
 * kick the core at power-up
 * st starts low on its MIM, and XMS injects into vc until XMQ, a copy of the

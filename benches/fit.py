@@ -10,11 +10,11 @@ from smidge import bench, measure, reference
 # the unit side of C1 and C2 in each section, as written on its differentiator lines
 CAPACITORS = [("biquad_lo", "XD1"), ("biquad_lo", "XD2"), ("biquad_hi", "XD1"), ("biquad_hi", "XD2")]
 FIT_HZ = np.geomspace(1.5e6, 6e6, 41)
-ITERATIONS = 8
+ITERATIONS = 6
 PERTURBATION = 0.01
 LARGEST_STEP = 0.1
 GOOD_ENOUGH_DB = 0.005
-STALLED = 0.98
+HALVINGS = 4
 
 
 def side_pattern(section, instance):
@@ -57,17 +57,14 @@ def fit(corner):
     text = corner.netlist.read_text()
     sides = read_sides(text)
     print("fit: starting sides " + ", ".join(f"{side:.4f}" for side in sides), flush=True)
+    residual, freq, gain = misfit(corner, text, sides, "start")
+    rms = math.sqrt(np.mean(residual**2))
+    print(f"fit: misfit {rms:.4f} dB rms, centre {measure.centre(freq, gain) / 1e6:.4f} MHz", flush=True)
 
-    # fit the log of each side by Gauss-Newton with a bounded step
-    previous = math.inf
+    # fit the log of each side by Gauss-Newton, halving a step that does not improve
     for iteration in range(ITERATIONS):
-        residual, freq, gain = misfit(corner, text, sides, f"{iteration}")
-        rms = math.sqrt(np.mean(residual**2))
-        print(f"fit: iteration {iteration} misfit {rms:.4f} dB rms, centre "
-              f"{measure.centre(freq, gain) / 1e6:.4f} MHz", flush=True)
-        if rms < GOOD_ENOUGH_DB or rms > STALLED * previous:
+        if rms < GOOD_ENOUGH_DB:
             break
-        previous = rms
         jacobian = np.empty((FIT_HZ.size, sides.size))
         for column in range(sides.size):
             moved = sides.copy()
@@ -76,14 +73,21 @@ def fit(corner):
             jacobian[:, column] = (shifted - residual) / PERTURBATION
         step, *_ = np.linalg.lstsq(jacobian, -residual, rcond=None)
         step = np.clip(step, -LARGEST_STEP, LARGEST_STEP)
-        sides = sides * np.exp(step)
-        print("fit: sides " + ", ".join(f"{side:.4f}" for side in sides), flush=True)
-    else:
-        residual, freq, gain = misfit(corner, text, sides, "final")
-        rms = math.sqrt(np.mean(residual**2))
-        print(f"fit: final misfit {rms:.4f} dB rms", flush=True)
+        for halving in range(HALVINGS):
+            trial = sides * np.exp(step / 2**halving)
+            trial_residual, trial_freq, trial_gain = misfit(corner, text, trial, f"{iteration}_step{halving}")
+            trial_rms = math.sqrt(np.mean(trial_residual**2))
+            if trial_rms < rms:
+                break
+        else:
+            print(f"fit: iteration {iteration} found no better step", flush=True)
+            break
+        sides, residual, freq, gain, rms = trial, trial_residual, trial_freq, trial_gain, trial_rms
+        print(f"fit: iteration {iteration} misfit {rms:.4f} dB rms, centre "
+              f"{measure.centre(freq, gain) / 1e6:.4f} MHz, sides "
+              + ", ".join(f"{side:.4f}" for side in sides), flush=True)
 
-    # report the response of the sides reported
+    # report the best sides and their response
     centre = measure.centre(freq, gain)
     figures = {f"{section[7:]}_{instance.lower()}_side_um": side
                for (section, instance), side in zip(CAPACITORS, sides)}

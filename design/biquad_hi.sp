@@ -6,7 +6,7 @@
 * first differentiator
 * X1 and Y1 equal, 3 units (6 uA) each, so the Y noise is referred with the least gain
 * 2.30 pF; C1 and C2 of both sections fitted by make fit on the chain at code 8
-XD1 vl vss vgp in y1 diff nx=3 ny=3 side=15.44
+XD1 vl vss vgp in y1 diff nx=3 ny=3 side=14.87
 * 0.8 pF shunt on X1 damps the ring of the three inverting stages above 50 MHz
 XCX10 in vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCX11 in vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -23,7 +23,7 @@ XOW1 vl vss vgp y1 out bdpair n=4
 
 * second differentiator
 * 0.28 pF
-XD2 vl vss vgp x2 y2 diff nx=3 ny=3 side=6.42
+XD2 vl vss vgp x2 y2 diff nx=3 ny=3 side=6.35
 
 * D2 outputs
 * c path into Z
@@ -36,15 +36,15 @@ XZ vl vss vgp z z bdpair n=4
 XZO vl vss vgp z in bdpair n=8
 
 * estimated loads
-* n-well to substrate at 0.7 V reverse bias, 0.062 fF/um2 and 0.47 fF/um, each well 6.4 um wide and 0.5 um a unit long
-Cwell_x1 in vss 10.3f
-Cwell_y1 y1 vss 25.7f
-Cwell_x2 x2 vss 10.3f
-Cwell_y2 y2 vss 16.3f
-Cwell_z z vss 16.3f
+* n-well to substrate at 0.7 V reverse bias, 0.062 fF/um2 and 0.47 fF/um, each well 7.0 um wide and 0.5 um a unit long
+Cwell_x1 in vss 11.0f
+Cwell_y1 y1 vss 26.8f
+Cwell_x2 x2 vss 11.0f
+Cwell_y2 y2 vss 17.2f
+Cwell_z z vss 17.2f
 * MIM bottom plates, metal 3 to substrate
-Cplate_x1 in vss 23.9f
-Cplate_x2 x2 vss 6.1f
+Cplate_x1 in vss 20.7f
+Cplate_x2 x2 vss 6.2f
 * routing, about 150 um of metal 2 a net
 Cwire_y1 y1 vss 15f
 Cwire_x2 x2 vss 15f

@@ -5,9 +5,11 @@
 * W/L of 1/4 puts gmb,p near gm,n/2; the short finger keeps the gate small at Y
 XMN out in vss vss sky130_fd_pr__nfet_01v8_lvt w={n*0.5} l=2 nf={n}
 + ad={n*0.145} as={n*0.145} pd={n*1.58} ps={n*1.58}
-* driven at its n-well; W/L of 30 keeps VGP above vss at slow-cold, L clear of the 0.18 um bin edge
-XMP out vgp vl in sky130_fd_pr__pfet_01v8 w={n*6} l=0.2 nf={n}
-+ ad={n*1.74} as={n*1.74} pd={n*12.58} ps={n*12.58}
+* driven at its n-well; W/L of 30 keeps VGP above vss at sf and 0 C
+* L of 0.22 um, clear of the bin edges at 0.18 and 0.25 um, keeps the drain conductance low enough that Q
+* holds over process and temperature
+XMP out vgp vl in sky130_fd_pr__pfet_01v8 w={n*6.6} l=0.22 nf={n}
++ ad={n*1.914} as={n*1.914} pd={n*13.78} ps={n*13.78}
 .ends bdpair
 
 * input and mirror pairs with their MIM; outputs are bdpair copies gated by y

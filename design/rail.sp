@@ -46,7 +46,7 @@ XCL vl vss sky130_fd_pr__cap_mim_m3_1 w=70.71 l=70.71
 
 * replicate one bdpair unit at the core's vl and vgp, its n-well on its own node xp
 XREPN xp xp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XREPP xp vgp vl xp sky130_fd_pr__pfet_01v8 w=6 l=0.2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XREPP xp vgp vl xp sky130_fd_pr__pfet_01v8 w=6.6 l=0.22 nf=1 ad=1.914 as=1.914 pd=13.78 ps=13.78
 
 * servo vgp until xp matches ibias
 * first stage, long L for gain, about 0.5 mV offset at slow-cold

@@ -14,6 +14,8 @@ ITERATIONS = 6
 PERTURBATION = 0.01
 LARGEST_STEP = 0.1
 GOOD_ENOUGH_DB = 0.005
+# Aim 0.1 dB under the reference's ripple, so that mismatch and the slow corner keep their margin.
+FIT_RIPPLE_DB = 0.9
 HALVINGS = 4
 
 
@@ -49,7 +51,7 @@ def misfit(corner, text, sides, label):
     corner.netlist = netlist
     freq, h = bench.ac_response(corner, bench.DEFAULT_CODE, bench.SEARCH_TEMP, bench.SEARCH_VDD)
     gain = measure.db(h)
-    difference = np.interp(np.log(FIT_HZ), np.log(freq), gain) - measure.db(reference.response(FIT_HZ))
+    difference = np.interp(np.log(FIT_HZ), np.log(freq), gain) - measure.db(reference.response(FIT_HZ, ripple_db=FIT_RIPPLE_DB))
     return difference - difference.mean(), freq, gain
 
 

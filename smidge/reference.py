@@ -13,15 +13,15 @@ RIPPLE_DB = 1.0
 PROTOTYPE_ORDER = 2
 
 
-def bandpass(centre_hz=CENTRE_HZ, width_hz=WIDTH_HZ):
+def bandpass(centre_hz=CENTRE_HZ, width_hz=WIDTH_HZ, ripple_db=RIPPLE_DB):
     """Numerator and denominator of the reference in rad/s."""
-    b, a = signal.cheby1(PROTOTYPE_ORDER, RIPPLE_DB, 1.0, analog=True)
+    b, a = signal.cheby1(PROTOTYPE_ORDER, ripple_db, 1.0, analog=True)
     return signal.lp2bp(b, a, wo=2 * math.pi * centre_hz, bw=2 * math.pi * width_hz)
 
 
-def response(freq_hz, centre_hz=CENTRE_HZ, width_hz=WIDTH_HZ):
+def response(freq_hz, centre_hz=CENTRE_HZ, width_hz=WIDTH_HZ, ripple_db=RIPPLE_DB):
     """Complex response of the reference at freq_hz."""
-    b, a = bandpass(centre_hz, width_hz)
+    b, a = bandpass(centre_hz, width_hz, ripple_db)
     omega = 2 * math.pi * np.asarray(freq_hz, dtype=float)
     _, h = signal.freqs(b, a, worN=np.atleast_1d(omega))
     return h.reshape(omega.shape) if omega.ndim else complex(h[0])

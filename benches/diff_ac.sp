@@ -15,7 +15,7 @@ iin 0 xin dc 0 ac 1
 XDRV vl 0 vgp xin xin bdpair n=3
 XSRC vl 0 vgp xin xs bdpair n=3
 vin xs x 0
-XD vl 0 vgp x y diff nx=3 ny=3 side=18.09
+XD vl 0 vgp x y diff nx=3 ny=3 side=16.26
 XOUT vl 0 vgp y o bdpair n=3
 vout o ol 0
 XLOAD vl 0 vgp ol ol bdpair n=3
@@ -31,7 +31,7 @@ let gxs = @m.xsrc.xmn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xsrc.xmp.msky130_fd
 let gx = gxn + gxp + gxs
 let gy = @m.xd.xy.xmn.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xd.xy.xmn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xd.xy.xmp.msky130_fd_pr__pfet_01v8[gmbs] + @m.xd.xy.xmp.msky130_fd_pr__pfet_01v8[gds]
 let go = @m.xout.xmn.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xout.xmp.msky130_fd_pr__pfet_01v8[gmbs]
-let cmim = 4*2e-15*(18.09+0.15)*(18.09+0.15)
+let cmim = 4*2e-15*(16.26+0.15)*(16.26+0.15)
 let ratio = go/gy
 let p_formula = gx*gy/(cmim*(gx+gy))/(2*pi)
 let p_old = gy/cmim/(2*pi)

@@ -20,9 +20,9 @@ HALVINGS = 4
 
 
 def side_pattern(section, instance):
-    """The side= entry of one differentiator line inside a section's half."""
+    """The side= entry of one differentiator line inside a section's half, never past its .ends."""
     return re.compile(
-        rf"(^\.subckt {section}_half\b.*?^{instance} [^\n]*?\bside=)([0-9.eE+-]+)",
+        rf"(^\.subckt {section}_half\b(?:(?!^\.ends\b).)*?^{instance} [^\n]*?\bside=)([0-9.eE+-]+)",
         re.MULTILINE | re.DOTALL | re.IGNORECASE)
 
 

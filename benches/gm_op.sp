@@ -3,7 +3,8 @@
 .include ../design/gm.sp
 
 .param mixer_cm=0.3
-.param vl_level=0.912 vgp_level=0.185
+* VL and VGP held at their typical levels, as chain_op prints them
+.param vl_level=1.002 vgp_level=0.243
 .param tone=0
 
 vdd vdd 0 {vdd}

@@ -2,7 +2,8 @@
 .include ../design/diff.sp
 .include ../design/out.sp
 
-.param vl_level=0.912 vgp_level=0.185
+* VL and VGP held at their typical levels, as chain_op prints them
+.param vl_level=1.002 vgp_level=0.243
 
 vdd vdd 0 {vdd}
 vvl vl 0 {vl_level}

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work began, and a second reading of the plan found four more cases. The
 tables below keep each failing case, its severity, the fix or the reason for none, and the run that covers it here.
 Every run named is a ``signoff sim signoff/smidge.toml BENCH --corner CORNER`` run on the schematic, started by the
-``make`` target given, and its figures are those of 2026-12-23.
+``make`` target given. The figures of the first two tables are those of the first cut, of 2026-12-23, and the third
+table's are those of the second cut, of 2026-12-24.
 
 First review
 ------------
@@ -121,3 +122,93 @@ Second review
      - The transconductor is AC-coupled on chip with its own gate bias (high-pass corner 85 to 126 kHz).
      - gm_ac and gm_op block benches at 0.3 and 1.5 V. A row of the project's own runs the chain bench with the
        mixer at 0.3 and 1.5 V at every corner: -0.59, -0.50 and -1.28 dB.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was measured again with an independent set of testbenches and taken apart in a scaling study
+and a linear model of both sections. The corners named are typical, slow_cold and fast_hot, and the project's
+sf_cold and fs_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - D1
+     - Eight block decks include a model copy under ``/tmp``, so sign-off fails in a fresh clone.
+     - serious
+     - The includes are removed, since signoff supplies the models, and nothing in the project names a path
+       outside the clone. ``make bench`` runs from the venv that the set-up makes.
+     - ``.ci/run`` in a fresh clone in a new folder, and a search of benches, design, signoff, smidge, the
+       Makefile and ``.ci`` for absolute paths.
+   * - D2
+     - DR + 0.23 \|IM3\| stays on a line near 52.3 dB for any core current, against 61.2 dB needed.
+     - serious
+     - Three attempts, each recorded with its figures and runs in the failure notes. The design kept reaches
+       53.0 dB at typical and 53.3 dB at slow_cold. Open.
+     - twotone, noise, power and response (20 samples) at typical and slow_cold for each attempt, and the model of
+       both sections (``doc/line_model.py``).
+   * - D3
+     - At sf and 0 C, VGP falls to 0 V and the trimmed centre to 2.40 MHz.
+     - serious
+     - The well shift is 0.276 V and flat over temperature, from ishift through a tapped res_high_po network and
+       the Vgs of a weak-inversion diode. The sf_cold and fs_hot corners are in the project's configuration.
+     - chain_op at the five corners: shift 0.259 to 0.294 V, VGP 56 mV (sf_cold, code 6, 0 C) to 467 mV at the
+       codes picked. rail_op at 0, 27 and 70 C at the five corners: shift 0.259 to 0.293 V, within 1.2 mV over
+       temperature at each corner. centre: 2.92 to 3.10 MHz at the five corners.
+   * - D4
+     - The stability row passes slow rings, runs at code 8 with a 5 ns step, and has no damping figure or rail
+       rows.
+     - serious
+     - Not yet addressed.
+     - None yet. The stability bench still runs at code 8: 1.5e-5 % at most at the five corners.
+   * - D5
+     - The bulk-driven wells have no junction to the substrate and the inner nets no wire load, and single MIMs
+       differ from the drawn unit arrays.
+     - serious
+     - Each section's file carries well, MIM plate and wire estimates, and every MIM is written as its 2 x 2
+       unit array. Both sections are refitted with ``make fit``.
+     - response at the five corners: ripple 0.39 to 1.19 dB, width 2.43 to 2.55 MHz, attenuation 22.9 to 24.9 dB.
+       The extracted biquad_hi is not drawn yet.
+   * - D6
+     - The mismatch ripple is 1.96 of 2.0 dB at typical, and samples fail at the slow and fast corners.
+     - serious
+     - The fit aims at a 0.9 dB ripple, which centres the spread. No ratio reference below 3 units and the
+       200-sample target are not done yet.
+     - response, 20 samples: worst 1.85 dB at typical. At slow_cold 2 of 20 samples have a single maximum and the
+       others reach 2.54 dB. The other corners' samples were not run.
+   * - D7
+     - The two-tone drive comes from the transconductor's short-circuit current, and no test catches a factor of
+       2 in the drive or the noise signal.
+     - serious
+     - The drive comes from the current sensed entering biquad_lo, the transconductor's own IM3 is printed, and
+       tests on a synthetic filter in real ngspice check the drive, the noise signal and the share parser.
+     - twotone at the five corners: 97.1 and 98.0 uS delivered at typical, transconductor IM3 -43.7 dBc at
+       fast_hot and -48.8 at fs_hot, under its -50 dBc budget. ``make test``.
+   * - D8
+     - The output stage's booster reaches 1.42 V at slow_cold and its input impedance 1.2 kOhm.
+     - moderate
+     - Not yet addressed.
+     - None yet.
+   * - D9
+     - Three res_high_po are outside the kit's characterised widths.
+     - moderate
+     - Every res_high_po of the bias and rail is 0.35 um wide, with its value set by the length.
+     - bias_trim at typical: irail 10.03 uA at code 8, igm 9.99 uA, ishift 1.24 uA, as before. startup at the five
+       corners: 3.3 to 6.9 us.
+   * - D10
+     - 667 uA at 1.8 V is over 1.2 mW, and the power deck runs at code 8.
+     - moderate
+     - The supply current is 634 uA at typical, where code 8 is also the code picked. The deck still runs at code
+       8.
+     - power at typical: 1.141 mW.
+   * - D11
+     - The ripple over the fixed 2.16 to 4.16 MHz band is not printed.
+     - minor
+     - Not yet addressed.
+     - None yet.

@@ -6,8 +6,9 @@ turns the mixer voltage into current, two biquads of bulk-driven differentiators
 mirror delivers it into a 10 kOhm load per side, so the passband gain from mixer to load is about 0 dB. You set
 its centre with a static 4-bit trim code.
 
-Every figure here comes from the schematic, in `signoff sim signoff/smidge.toml BENCH --corner CORNER` runs of
-2026-12-23, unless a block bench is named. No block is drawn yet.
+Every figure here comes from the schematic, with estimated well, MIM plate and wire loads in both sections, in
+`signoff sim signoff/smidge.toml BENCH --corner CORNER` runs of 2026-12-24, unless a block bench is named. No block
+is drawn yet.
 
 ## Pins
 
@@ -24,20 +25,20 @@ Every figure here comes from the schematic, in `signoff sim signoff/smidge.toml 
 
 The plot is drawn by `doc/plots.py` from `make plots`, which runs the response bench at each corner with its own
 trim code. The dashed curve is the reference, `scipy.signal.cheby1(2, 1, ...)` transformed with `lp2bp` to a
-centre of 2.9976 MHz and a width of 2 MHz. Above about 20 MHz the response flattens near -42 dB, where the
+centre of 2.9976 MHz and a width of 2 MHz. Above about 20 MHz the response turns up from about -40 dB, where the
 cancellation of the second differentiator's pole and the parasitic poles of the loop run out.
 
-| figure | typical | slow_cold | fast_hot | limit |
-|---|---|---|---|---|
-| centre, trimmed (MHz) | 2.967 to 3.063 | 2.937 to 3.049 | 2.998 to 3.063 | 2.82 to 3.18 |
-| ripple between the outer maxima (dB) | 0.93 | 1.04 | 0.66 | 1.5 |
-| ripple over the passband (dB) | 1.10 | 1.09 | 1.41 | 1.5 |
-| -3 dB width (MHz) | 2.44 | 2.47 | 2.40 | 2.2 to 2.7 |
-| attenuation at 9 MHz (dB) | 24.2 | 23.9 | 24.0 | 20 |
-| gain at 3 MHz (dB) | -0.59 | -0.50 | -1.28 | -4 to 2 |
-| IM3, two 5 uA tones at 2.8 and 3.2 MHz (dBc) | -25.3 | -23.1 | -27.1 | -40 |
-| dynamic range, 10 uA tone, 2.16 to 4.16 MHz (dB) | 46.4 | 46.4 | 46.3 | 52 |
-| start-up (us) | 5.0 | 6.9 | 3.2 | 20 |
+| figure | typical | slow_cold | fast_hot | sf_cold | fs_hot | limit |
+|---|---|---|---|---|---|---|
+| centre, trimmed (MHz) | 2.970 to 3.048 | 2.999 to 3.094 | 3.044 to 3.095 | 2.924 to 3.039 | 2.951 to 2.980 | 2.82 to 3.18 |
+| ripple between the outer maxima (dB) | 0.91 | 1.19 | 0.39 | 0.82 | 1.03 | 1.5 |
+| ripple over the passband (dB) | 0.94 | 1.19 | 1.14 | 1.13 | 1.11 | 1.5 |
+| -3 dB width (MHz) | 2.48 | 2.55 | 2.53 | 2.48 | 2.43 | 2.2 to 2.7 |
+| attenuation at 9 MHz (dB) | 24.3 | 24.2 | 22.9 | 23.9 | 24.9 | 20 |
+| gain at 3 MHz (dB) | -1.26 | -0.77 | -2.30 | -1.55 | -1.14 | -4 to 2 |
+| IM3, two 5 uA tones at 2.8 and 3.2 MHz (dBc) | -29.9 | -31.9 | -28.8 | -29.9 | -29.1 | -40 |
+| dynamic range, 10 uA tone, 2.16 to 4.16 MHz (dB) | 46.2 | 46.0 | 46.2 | 46.7 | 45.5 | 52 |
+| start-up (us) | 5.0 | 6.9 | 3.3 | 6.6 | 4.1 | 20 |
 
 The centre range covers 0 and 70 C at 1.62 and 1.98 V with the code picked at 27 C and 1.8 V. IM3 and dynamic range
 miss their limits, as the design review explains.
@@ -45,7 +46,8 @@ miss their limits, as the design review explains.
 ## Trim
 
 The trim code scales only the rail's current, so it scales every conductance of the filter core while the
-transconductor, the output stage and the rail's 0.2 V well shift keep their bias. The law is (31 + code) /
+transconductor, the output stage and the rail's well shift keep their bias. The well shift is 0.276 V at typical
+and flat over temperature (0.259 V at sf_cold to 0.293 V at fs_hot, rail_op block bench). The law is (31 + code) /
 (46 - code) of the beta multiplier's current, which gives steps of 5.3 to 5.6 % in current. The centre frequency
 follows the current with an exponent of about 0.75, so each step moves the centre by 3.9 to 4.1 %. The bias_trim
 block bench measured these figures.
@@ -53,23 +55,23 @@ block bench measured these figures.
 | code | 0 | 7 | 8 | 9 | 15 |
 |---|---|---|---|---|---|
 | irail relative to code 8, typical | 0.660 | 0.950 | 1.000 | 1.053 | 1.440 |
-| code picked by the trim search | | | typical | | slow_cold 13, fast_hot 2 |
+| code picked by the trim search | | | typical | | slow_cold 13, fast_hot 3, sf_cold 6, fs_hot 9 |
 
 ## Supply
 
 | figure | value |
 |---|---|
-| supply power, typical, 1.8 V, 27 C, code 8 | 1.117 mW |
-| bias and rail | 25 uA |
+| supply power, typical, 1.8 V, 27 C, code 8 | 1.141 mW |
+| bias and rail | 26 uA (rail_op block bench) |
 | transconductor | 36 uA (gm_op block bench) |
 | output stage | 78 uA (out_op block bench) |
-| two biquads | about 480 uA |
+| two biquads | about 490 uA |
 
 ## Changes from the 65 nm design
 
 | item | 65 nm thesis design | smidge-baseband | reason |
 |---|---|---|---|
-| supply | 0.7 V | 1.8 V | the receiver's supply. The core runs from a local 0.93 V rail (VL), and the extra headroom serves the bias, the transconductor and the output stage |
+| supply | 0.7 V | 1.8 V | the receiver's supply. The core runs from a local 1.0 V rail (VL), and the extra headroom serves the bias, the transconductor and the output stage |
 | bulk-driven device | NMOS | pfet_01v8 in its own n-well | an NMOS driven at its body needs an isolated p-well, which on SKY130 means a deep n-well, while every pfet already has its own well |
 | order | second and sixth order | fourth order, two biquads | the channel needs a 1 dB Chebyshev of order four, and the sixth order comes later |
 | capacitor | linear capacitor of the 65 nm process | cap_mim_m3_1 | the kit's MIM, 2 fF/um2, with its bottom plate on the low-impedance X side |
@@ -78,4 +80,5 @@ block bench measured these figures.
 
 The mixer drives the filter through 1 kOhm per side at 0.9 V common mode unless stated. The benches feed the
 filter from an ideal supply and ideal trim levels, which stand for the chip's supply and test setting. Wire loads
-are estimated on the nets between blocks only.
+are estimated on the nets between blocks and on the sections' inner nets, with the n-well junctions and the MIM
+bottom plates.

@@ -84,3 +84,85 @@ Each entry is a failure met while designing, with its cause and the fix that was
   apart.
 - **Supply power figure missing.** `{vdd}` is not expanded inside `.control`, so the power deck printed no figure. It
   now averages v(vdd) over the same window.
+
+## Second cut
+
+- **Block decks read a model copy under /tmp.** Eight block decks included a model file that existed only on the
+  machine where they were written, so sign-off failed in a fresh clone. The includes are gone, because signoff
+  supplies the models, and so are the decks' own `.param vdd=1.8` lines, which left two supply values in each run.
+- **Two-tone drive 2 to 3 % small.** The mixer amplitude came from the transconductor's short-circuit current
+  (100.3 uS), while 97.1 to 98.0 uS enters biquad_lo. The bench now senses that current through 0 V sources in its
+  own copy of the top level. The first cut's IM3 at typical reads -24.5 dBc instead of -25.3.
+- **A resistor from the X level gave no falling term.** At 2 uA the X level rises with temperature (0.723, 0.727
+  and 0.733 V at 0, 27 and 70 C), so a resistor from it to vss adds a flat current. The flat shift now takes its
+  falling part from the weak-inversion Vgs of the diode XMD.
+- **The well shift followed the trim code again.** A first version fed the shift from a trimmed unit current, and
+  the shift ran from 0.269 to 0.283 V over the codes. Every current of the shift network is now the untrimmed
+  ishift, and the shift moves by 1.3 mV at most over the codes.
+- **A larger shift broke the passband.** With the first cut's MIMs, the 0.276 V shift gave 2.38 dB of ripple at
+  typical and a single passband maximum at slow_cold and fs_hot. The cause is the shift's value, since the old
+  rail with a longer XRS gave the same. The MIMs are refitted by `make fit` after every change to the core.
+- **Estimated loads moved the centre by -1.4 %.** The MIMs written as their 2 x 2 unit arrays and the well, plate
+  and wire estimates moved the typical centre from 3.016 to 2.972 MHz. `make fit` brought it back.
+- **Q spread over process and temperature at the flat shift.** After the refit, the ripple ran from 0.36 dB
+  (fast_hot) to 1.73 dB (slow_cold), and the trimmed section Q from 2.42 to 3.31. The drain conductance of the
+  0.2 um pfets loads X2 and Z through 13 copy units each and moves with process and temperature. The first cut's
+  shift, smaller at 0 C, had hidden it. A 0.25 um pfet narrowed the ripple to 0.91 to 0.94 dB but sits on a model
+  bin edge and left VGP at 46 mV at sf and 0 C. At 0.23 um VGP was 48 mV at the code sf_cold picks, and two 5.5 um
+  fingers at 0.23 um brought the spread back (1.62 dB at slow_cold). The pfet is now 6.6/0.22 um: ripple 0.39 to
+  1.19 dB at the five corners and VGP at least 56 mV at the codes picked (response and chain_op benches).
+- **Chain gain fell with the longer pfet.** After the refit the chain peaked at -2.25 dB, because the node
+  conductances fell while the X1 shunt MIM did not. biquad_lo's output copies went from 6 and 3 to 8 and 4 units.
+- **Worst mismatch sample at 2.004 dB.** Fitted to the 1 dB reference, sample 17 of the typical mismatch run read
+  2.004 dB against the 2 dB row. `make fit` now aims at a 0.9 dB Chebyshev: worst sample 1.85 dB at typical,
+  ripple 1.19 dB at slow_cold and 0.39 dB at fast_hot, where both maxima remain.
+- **The fit stalled on an overshooting step.** A full Gauss-Newton step from far off raised the misfit and the
+  fit stopped there. A step that does not improve is now halved, up to four times.
+- **The fit could read the next section's capacitor.** A section without its XD2 line took biquad_hi's side
+  instead. The pattern now stops at the section's `.ends`, and a test covers it.
+
+## IM3 and dynamic range
+
+Both rows are judged with the figure DR + 0.23 |IM3|, which is constant along the line that scaling the core
+current traces (52.2 to 52.4 dB in the first cut) and must reach 61.2 dB for both limits. Each idea was judged first
+on the model of both sections in `doc/line_model.py`, whose results (`doc/line_model.txt`, first cut at typical)
+agree with ngspice AC to 0.05 % at every node and with the noise bench to 0.1 %. Its third-order IM3 agrees within
+0.6 dB at a quarter of the drive and reads 3.5 to 4.5 dB optimistic at full drive, where higher orders count.
+
+| design | what changed | corner | IM3 (dBc) | DR (dB) | power (mW) | figure (dB) | worst mismatch ripple (dB) |
+|---|---|---|---|---|---|---|---|
+| first cut | as landed before this round, measured with the repaired benches | typical | -24.5 | 46.4 | 1.117 | 52.1 | 1.96, 20 of 20 samples |
+| | | slow_cold | -22.4 | 46.4 | 0.867 | 51.5 | 1.96, 2 of 20 with one maximum |
+| attempt 1, kept | well shift 0.276 V flat, pfet 6.6/0.22 um, estimated loads, refitted | typical | -29.9 | 46.2 | 1.141 | 53.0 | 1.85, 20 of 20 |
+| | | slow_cold | -31.9 | 46.0 | 0.909 | 53.3 | 2.54, 2 of 20 with one maximum |
+| attempt 2 | input at Z of both sections, output copies resized for the same chain gain | typical | -19.8 | 50.6 | 1.097 | 55.1 | 1.74, 1 of 20 with one maximum |
+| | | slow_cold | -20.5 | 50.5 | 0.873 | 55.2 | 2.39, 3 of 20 with one maximum |
+| attempt 3 | copy into X2 isolated from X2 by ideal elements, a bound for any cascode | typical | -28.2 | 46.7 | 1.162 | 53.2 | not run |
+| | | slow_cold | -30.0 | 46.5 | 0.927 | 53.4 | not run |
+
+The runs are `signoff sim signoff/smidge.toml twotone noise power response --corner typical,slow_cold --samples 20`
+of 2026-12-24 on the schematic: the first cut with `design/` taken from its landed commit, attempt 1 on the design
+as committed, and attempts 2 and 3 with `doc/attempts/input_at_z.patch` and `doc/attempts/isolated_copy.patch`
+applied to the commit that added them. Attempt 3 was run without mismatch samples, because its ideal
+elements have none.
+
+- **Attempt 1** was made for the design review's D3 and for the Q spread above, and its effect on the line was
+  measured afterwards rather than judged first on the model. The larger shift gives the pfets of the copies into
+  X2 more room at the X2 peaks, and the longer pfet lowers their drain conductance. It moved the figure 0.9 dB up at
+  typical and 1.8 dB at slow_cold.
+- **Attempt 2** gained 1.5 dB on the model and was sized. The Z mirror's gain of 2 then acts on the input, so the
+  loops carry twice the signal against the same noise sources. It reaches 55.1 dB, 2.1 dB above attempt 1, but the
+  gain comes from the level in the loops, which the figure rewards (twice the level moves DR by 6 dB and IM3 by
+  12 dB, 3.2 dB of figure), and IM3 falls to -19.8 dBc. One typical mismatch sample loses its second passband
+  maximum, so the mismatch row, which the first cut met, fails. It is not kept.
+- **Attempt 3** checks the cascode on the copies into X2. The model showed no gain for an nfet cascode (-0.06 dB)
+  and -0.28 dB for a copy whose drain is held still, but the pfets' loss of margin at the X2 peaks lies beyond
+  third order, so the bound was run on transistors. It gains 0.2 dB at typical and 0.1 dB at slow_cold with the
+  chain 0.7 dB louder, so no cascode on that copy can move the line.
+- **Judged on the model only** (figure change against the refitted first cut): an nfet cascode on the copies into
+  X2 -0.06 dB, an X2 pair of 6 units -0.19 dB, the input at Z of biquad_lo alone -0.51 dB, the input at X2 -13.4 dB,
+  the transconductor's DC reused in lo X1 -0.82 dB, twice the level into biquad_hi -0.09 dB, and half the copy into
+  X2 with twice the Z gain -3.2 dB. None was sized.
+
+Nothing tried moves the line by more than about 1 dB at a fixed level in the loops, against the 8.2 dB still
+missing at typical, so IM3 and dynamic range stay in `signoff/pending` with attempt 1's figures.

@@ -446,7 +446,7 @@ IDEAS = [
     ("half the copy into X2, twice the Z gain", c_product_in_z),
 ]
 REASONS = {
-    "first cut, refitted": "the reference for the rows below. It lies on the plan's line of 52.2 to 52.4 dB.",
+    "first cut, refitted": "the reference for the rows below. It lies on the line of 52.2 to 52.4 dB that scaling the core current traces.",
     "nfet cascode on the copies into X2": "takes the X2 swing off the nfets of the 13-unit copy. The third-order "
     "product hardly moves, and the pfet, which loses its margin at the X2 peaks, still sees the swing.",
     "copies into X2 isolated from X2": "a bound for any cascode on that copy, with both devices' drains held still. "

@@ -45,8 +45,8 @@ are tightest.
 | mixer to load gain at 3 MHz, also at mixer common mode 0.3 and 1.5 V (dB) | chain | -2.5 to 0.5 (typical), -4 to 2 | -1.26 | -0.77 | -2.30 | -1.55 | -1.14 |
 | start-up settling (us) | startup | 20 | 5.0 | 6.9 | 3.3 | 6.6 | 4.1 |
 | ringing left after 10 us (%) | stability | 1 | 2.3e-6 | 1.5e-5 | 7.1e-7 | 5.9e-6 | 2.6e-6 |
-| VGP at the code picked, at the corner's temperature (mV) | chain_op | 50 (plan) | 243 | 211 | 318 | 56 | 467 |
-| well shift (V) | chain_op | 0.25 to 0.35 (plan) | 0.276 | 0.278 | 0.275 | 0.259 | 0.294 |
+| VGP at the code picked, at the corner's temperature (mV) | chain_op | 50 (budget) | 243 | 211 | 318 | 56 | 467 |
+| well shift (V) | chain_op | 0.25 to 0.35 (budget) | 0.276 | 0.278 | 0.275 | 0.259 | 0.294 |
 | model centre against transistors | model | 3 % | not built | not built | not built | not built | not built |
 
 IM3 and dynamic range miss their limits, and the model is not built. Each of them stands in `signoff/pending` with

@@ -1,4 +1,4 @@
-"""MIM fit of both sections to the reference."""
+"""MIM fit of both sections to a Chebyshev response."""
 
 import math
 import re
@@ -45,13 +45,14 @@ def with_sides(text, sides):
 
 
 def misfit(corner, text, sides, label):
-    """Gain in dB against the reference over the fit band, less its mean, and the response."""
+    """Gain in dB against the fit target over the fit band, less its mean, and the response."""
     netlist = corner.folder / f"netlist_{label}.spice"
     netlist.write_text(with_sides(text, sides))
     corner.netlist = netlist
     freq, h = bench.ac_response(corner, bench.DEFAULT_CODE, bench.SEARCH_TEMP, bench.SEARCH_VDD)
     gain = measure.db(h)
-    difference = np.interp(np.log(FIT_HZ), np.log(freq), gain) - measure.db(reference.response(FIT_HZ, ripple_db=FIT_RIPPLE_DB))
+    target = measure.db(reference.response(FIT_HZ, ripple_db=FIT_RIPPLE_DB))
+    difference = np.interp(np.log(FIT_HZ), np.log(freq), gain) - target
     return difference - difference.mean(), freq, gain
 
 

@@ -163,6 +163,9 @@ elements have none.
   X2 -0.06 dB, an X2 pair of 6 units -0.19 dB, the input at Z of biquad_lo alone -0.51 dB, the input at X2 -13.4 dB,
   the transconductor's DC reused in lo X1 -0.82 dB, twice the level into biquad_hi -0.09 dB, and half the copy into
   X2 with twice the Z gain -3.2 dB. None was sized.
+- **The model's own trials** of the input at Z on the first cut (line-try1 and line-try2 in its results) are kept as
+  `doc/attempts/line_try1.patch` and `doc/attempts/line_try2.patch`. Their chain gains bracket the first cut's, and
+  between them the idea gains a few tenths of a dB, which attempt 2 confirms at a matched gain on the repaired design.
 
 Nothing tried moves the line by more than about 1 dB at a fixed level in the loops, against the 8.2 dB still
 missing at typical, so IM3 and dynamic range stay in `signoff/pending` with attempt 1's figures.

@@ -15,7 +15,6 @@ from scipy import linalg, optimize
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.noise import shares  # noqa: E402
 from smidge import measure, reference, spice  # noqa: E402
 
 BAND_HZ = (2.16e6, 4.16e6)
@@ -115,8 +114,14 @@ class Circuit:
                 "poly": taylor(sweep, device["sweep_column"]),
                 "noise": (np.array(noise["freq"]), np.array(noise["density"]) ** 2),
                 "current": abs(device["op"]["id"]), "extra": 1.0})
-        self.capacitors = {cap["path"]: {"nets": list(cap["nets"]), "farads": cap["farads"]}
-                           for cap in data["capacitors"]}
+        # a MIM written as unit instances (xc0 to xc3) is one capacitor here
+        self.capacitors = {}
+        for cap in data["capacitors"]:
+            name = re.sub(r"\d$", "", cap["path"]) if cap["vector"].endswith(".c1[capacitance]") else cap["path"]
+            entry = self.capacitors.setdefault(name, {"nets": list(cap["nets"]), "farads": 0.0})
+            if entry["nets"] != list(cap["nets"]):
+                raise ValueError(f"{cap['path']}: a unit of {name} on other nets")
+            entry["farads"] += cap["farads"]
         self.boundary = {}
         for mode, path in zip(("dm", "cm"), data["boundary"]):
             table = spice.read_wrdata(path)
@@ -542,7 +547,7 @@ def main():
     # check the noise
     noise_folder = folder(arguments.noise, "noise")
     noise_log = next(path for path in sorted(noise_folder.glob("run*/run.log")) if "onoise_total" in path.read_text())
-    bench_power, _ = shares(noise_log.read_text())
+    bench_power, _ = spice.noise_shares(noise_log.read_text())
     bench_total = sum(bench_power.values())
     outside = sum(value for owner, value in bench_power.items() if not owner.startswith(("xdut.xlo", "xdut.xhi")))
     dr, rms, totals = circuit.dynamic_range(outside)

@@ -216,12 +216,8 @@ def replicas(corner, devices):
     for index in core:
         control_lines += [f"noise v(p{index}) vdu {NOISE_SWEEP}", "setplot noise1",
                           f"wrdata noise{index}.txt onoise_spectrum", "destroy all"]
-    deck = "\n".join(["Line model device replicas", corner.models(corner.temp, corner.vdd),
-                      *lines, ".control", "set num_threads=1", "set wr_vecnames", "option numdgt=10",
-                      *control_lines, ".endc", ".end", ""])
-    corner.runs += 1
-    folder = corner.folder / f"run{corner.runs:02d}"
-    spice.run(deck, folder)
+    folder, _ = corner.run_deck(corner.wrap("Line model device replicas", corner.temp, corner.vdd,
+                                            "\n".join(lines), "\n".join(control_lines)))
     sweep = spice.read_wrdata(folder / "dc.txt", names)
     for column, index in enumerate(core):
         devices[index]["sweep_column"] = column
@@ -254,12 +250,9 @@ def boundary(corner, code, levels):
             control.append("let load_dm = (v(outp) - v(outn)) / (v(hp) - v(hn))")
             names.append("load_dm")
         control.append(f"wrdata boundary_{mode}.txt " + " ".join(names[-3 if mode == "dm" else -2:]))
-    deck = "\n".join(["Line model boundary blocks", corner.models(corner.temp, corner.vdd),
-                      f".include {corner.netlist}", *lines, ".control", "set num_threads=1",
-                      "set wr_vecnames", "option numdgt=10", *control, ".endc", ".end", ""])
-    corner.runs += 1
-    folder = corner.folder / f"run{corner.runs:02d}"
-    spice.run(deck, folder)
+    folder, _ = corner.run_deck(corner.wrap("Line model boundary blocks", corner.temp, corner.vdd,
+                                            "\n".join([f".include {corner.netlist}", *lines]),
+                                            "\n".join(control)))
     return folder
 
 

@@ -62,15 +62,12 @@ class Corner:
         text = re.sub(r"^\.param\s+vdd\s*=.*$", "", text, flags=re.M)
         return text + f"\n.param vdd={vdd:g}\n"
 
-    def deck(self, title, code, temp, vdd, stimulus, control, sensed=False):
-        top = sensed_top(self.top.read_text(), self.top) if sensed else f".include {self.top}"
+    def wrap(self, title, temp, vdd, body, control):
+        """A deck of body and control lines at the corner's models, temperature and supply."""
         return "\n".join([
             title,
             self.models(temp, vdd),
-            f".include {self.netlist}",
-            top,
-            fixture(code, self.mixer_common),
-            stimulus,
+            body,
             ".control",
             "set num_threads=1",
             "set wr_vecnames",
@@ -80,11 +77,19 @@ class Corner:
             ".end",
             ""])
 
-    def run(self, title, code, temp, vdd, stimulus, control, sensed=False):
+    def deck(self, title, code, temp, vdd, stimulus, control, sensed=False):
+        top = sensed_top(self.top.read_text(), self.top) if sensed else f".include {self.top}"
+        body = "\n".join([f".include {self.netlist}", top, fixture(code, self.mixer_common), stimulus])
+        return self.wrap(title, temp, vdd, body, control)
+
+    def run_deck(self, deck):
+        """Run a deck in the next numbered folder and return the folder and the log."""
         self.runs += 1
         folder = self.folder / f"run{self.runs:02d}"
-        log = spice.run(self.deck(title, code, temp, vdd, stimulus, control, sensed), folder)
-        return folder, log
+        return folder, spice.run(deck, folder)
+
+    def run(self, title, code, temp, vdd, stimulus, control, sensed=False):
+        return self.run_deck(self.deck(title, code, temp, vdd, stimulus, control, sensed))
 
 
 def _instances(lines, block):

@@ -118,6 +118,10 @@ Each entry is a failure met while designing, with its cause and the fix that was
   ripple 1.19 dB at slow_cold and 0.39 dB at fast_hot, where both maxima remain.
 - **The fit stalled on an overshooting step.** A full Gauss-Newton step from far off raised the misfit and the
   fit stopped there. A step that does not improve is now halved, up to four times.
+- **The line model stopped running on the second cut.** It still imported the noise-share parser from the noise
+  bench after that parser moved into `smidge.spice`, and it looked for one MIM per differentiator where there are
+  now four units. It now takes the parser from `smidge.spice` and sums a MIM's units into one capacitor. On the
+  second cut it agrees with ngspice AC to 0.05 % and with the noise bench to 0.1 % (299.8 against 300.1 uV).
 - **The fit could read the next section's capacitor.** A section without its XD2 line took biquad_hi's side
   instead. The pattern now stops at the section's `.ends`, and a test covers it.
 

@@ -7,7 +7,7 @@ CONFIG := signoff/smidge.toml
 BENCH ?= chain
 CORNER ?= typical
 
-.PHONY: all test bench signoff fit review r1 r2 r3 r4 r5 r6 r7 plots clean
+.PHONY: all test bench signoff fit review r1 r2 r3 r4 r5 r6 r7 r9 crossings plots clean
 
 all: test signoff
 
@@ -49,6 +49,17 @@ r6:
 r7:
 	signoff sim $(CONFIG) noise --corner typical
 	signoff sim $(CONFIG) power --corner typical
+
+# centre at every code, fast and 70 C
+r9:
+	signoff sim $(CONFIG) steps --corner fast_hot
+
+# each block's shortest bench, with the filter's centre, noise and two tones, at the crossings
+CROSSINGS := slow_hot,fast_cold_low,ss_passives_low,ff_passives_high
+CROSSING_BENCHES := bias_trim rail_op gm_op diff_ac biquad_ac out_op startup centre noise twotone
+
+crossings:
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # datasheet plots, written by doc/plots.py from fresh response runs
 plots:

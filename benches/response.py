@@ -1,6 +1,7 @@
 """Passband ripple, width and stopband."""
 
 from smidge import bench, measure
+from smidge.reference import CENTRE_HZ
 
 
 def response(corner):
@@ -13,6 +14,7 @@ def response(corner):
     bench.report(
         ripple_db=measure.ripple_between_maxima(freq, gain, centre),
         band_ripple_db=measure.ripple(freq, gain, centre),
+        fixed_band_ripple_db=measure.ripple(freq, gain, CENTRE_HZ),
         passband_maxima=measure.passband_maxima(freq, gain, centre),
         width_mhz=measure.width(freq, gain) / 1e6,
         atten_9mhz_db=measure.attenuation(freq, gain, 9e6),

@@ -6,6 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/smidge.toml
 BENCH ?= chain
 CORNER ?= typical
+JOBS ?= 2
 
 .PHONY: all test bench signoff fit review r1 r2 r3 r4 r5 r6 r7 r9 crossings plots clean
 
@@ -59,7 +60,7 @@ CROSSINGS := slow_hot,fast_cold_low,ss_passives_low,ff_passives_high
 CROSSING_BENCHES := bias_trim rail_op gm_op diff_ac biquad_ac out_op startup centre noise twotone
 
 crossings:
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 # datasheet plots, written by doc/plots.py from fresh response runs
 plots:

@@ -1,20 +1,17 @@
 * Output stage AC and noise
 .include ../design/diff.sp
+.include ../design/bias.sp
+.include ../design/rail.sp
 .include ../design/out.sp
 
-* VL and VGP held at their typical levels, as chain_op prints them
-.param vl_level=1.002 vgp_level=0.243
-
 vdd vdd 0 {vdd}
-vvl vl 0 {vl_level}
-vvgp vgp 0 {vgp_level}
 
-* Stand in for the bias block
-iref bias_gate 0 10u
-Xbias_diode bias_gate bias_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4
-+ ad=2.32 as=2.32 pd=18.32 ps=18.32
-Xbias_out ibias bias_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4
-+ ad=2.32 as=2.32 pd=18.32 ps=18.32
+* Bias and rails at code 8
+* The real blocks give VL, VGP and iout their corner levels.
+Xbias vdd 0 0 0 0 vdd irail igm iout ishift bias
+Xrail vdd 0 vl vgp irail ishift rail
+Xgm_load igm igm 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 nf=5
++ ad=0.725 as=0.725 pd=7.9 ps=7.9
 
 * Stand in for the biquad outputs
 * a current into a Y diode, copied by two output pairs per half
@@ -29,7 +26,7 @@ Xcopy_n1 vl 0 vgp y_n source_n bdpair n=4
 Xcopy_n2 vl 0 vgp y_n source_n bdpair n=4
 vin_n source_n inn 0
 
-Xdut vdd 0 vl inp inn outp outn ibias out
+Xdut vdd 0 vl inp inn outp outn iout out
 
 * Copy the stand-in into a fixed node
 * Its noise is subtracted, so the figure holds the block's own noise only.
@@ -45,6 +42,8 @@ vload_copy load_copy 0 dc 1
 Xload_copy load_copy 0 0 sky130_fd_pr__res_high_po w=0.35 l=9.1
 
 .control
+  set num_threads=1
+
   * Hold the quiet copy at the input level
   op
   let input_level = v(inp)

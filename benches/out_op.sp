@@ -1,22 +1,21 @@
 * Output stage bias and two-tone
 .include ../design/diff.sp
+.include ../design/bias.sp
+.include ../design/rail.sp
 .include ../design/out.sp
 
-* VL and VGP held at their typical levels, as chain_op prints them
-.param vl_level=1.002 vgp_level=0.243
 .param tone=0
 
 vdd vdd 0 {vdd}
 vsupply vdd vdd_out 0
-vvl vl 0 {vl_level}
-vvgp vgp 0 {vgp_level}
 
-* Stand in for the bias block
-iref bias_gate 0 10u
-Xbias_diode bias_gate bias_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4
-+ ad=2.32 as=2.32 pd=18.32 ps=18.32
-Xbias_out ibias bias_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4
-+ ad=2.32 as=2.32 pd=18.32 ps=18.32
+* Bias and rails at code 8
+* The real blocks give VL, VGP and iout their corner levels, so the stand-in
+* and the headroom figures move with the corner.
+Xbias vdd 0 0 0 0 vdd irail igm iout ishift bias
+Xrail vdd 0 vl vgp irail ishift rail
+Xgm_load igm igm 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 nf=5
++ ad=0.725 as=0.725 pd=7.9 ps=7.9
 
 * Stand in for the biquad outputs
 * two tones of 5 uA peak into the p half
@@ -31,13 +30,18 @@ Xcopy_n1 vl 0 vgp y_n source_n bdpair n=4
 Xcopy_n2 vl 0 vgp y_n source_n bdpair n=4
 vin_n source_n inn 0
 
-Xdut vdd_out 0 vl inp inn outp outn ibias out
+Xdut vdd_out 0 vl inp inn outp outn iout out
 
 .options reltol=1e-5 abstol=1e-13
 
 .control
+  set num_threads=1
+  save all @m.xdut.xboost_load_p.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xboost_load_n.msky130_fd_pr__pfet_01v8[vdsat]
+
   * Average the idle levels after 10 us
   tran 10n 13u 10u
+  let load_sat_p = @m.xdut.xboost_load_p.msky130_fd_pr__pfet_01v8[vdsat]
+  let load_sat_n = @m.xdut.xboost_load_n.msky130_fd_pr__pfet_01v8[vdsat]
   meas tran input_p avg v(inp) from=10u to=13u
   meas tran input_n avg v(inn) from=10u to=13u
   meas tran load_p avg v(outp) from=10u to=13u
@@ -45,15 +49,31 @@ Xdut vdd_out 0 vl inp inn outp outn ibias out
   meas tran current_in avg i(vin_p) from=10u to=13u
   meas tran supply_avg avg i(vsupply) from=10u to=13u
   meas tran rail avg v(vl) from=10u to=13u
+  meas tran supply_level avg v(vdd) from=10u to=13u
+  meas tran booster_p avg v(xdut.cg_gate_p) from=10u to=13u
+  meas tran booster_n avg v(xdut.cg_gate_n) from=10u to=13u
+  meas tran saturation_p avg load_sat_p from=10u to=13u
+  meas tran saturation_n avg load_sat_n from=10u to=13u
   let margin = (rail - 0.1 - max(input_p, input_n))*1e3
   let supply = supply_avg*1e6
   let input_ua = current_in*1e6
+
+  * Booster load headroom over its own saturation voltage
+  let booster_v = max(booster_p, booster_n)
+  let below_vdd = (supply_level - booster_v)*1e3
+  let headroom_p = supply_level - booster_p - saturation_p
+  let headroom_n = supply_level - booster_n - saturation_n
+  let headroom = min(headroom_p, headroom_n)*1e3
   set margin_text = $&margin
   set input_level_text = $&input_p
   set load_p_text = $&load_p
   set load_n_text = $&load_n
   set supply_text = $&supply
   set input_ua_text = $&input_ua
+  set rail_text = $&rail
+  set booster_text = $&booster_v
+  set below_text = $&below_vdd
+  set headroom_text = $&headroom
   destroy all
 
   * Record 5 us of two tones after 10 us
@@ -105,12 +125,16 @@ Xdut vdd_out 0 vl inp inn outp outn ibias out
   set im3_in_text = $&im3_in
   set tone_text = $&tone_ua
 
+  echo "vl_v = $rail_text"
   echo "margin_mv = $margin_text"
   echo "input_v = $input_level_text"
   echo "input_dc_ua = $input_ua_text"
   echo "load_p_v = $load_p_text"
   echo "load_n_v = $load_n_text"
   echo "supply_ua = $supply_text"
+  echo "booster_v = $booster_text"
+  echo "booster_below_vdd_mv = $below_text"
+  echo "booster_headroom_mv = $headroom_text"
   echo "tone_ua = $tone_text"
   echo "im3_dbc = $im3_text"
   echo "im3_load_dbc = $im3_out_text"

@@ -1,5 +1,8 @@
 """Two-tone intermodulation of the filter and its transconductor."""
 
+import re
+import sys
+
 import numpy as np
 
 from smidge import bench, measure, spice
@@ -8,7 +11,11 @@ TONES_HZ = (2.8e6, 3.2e6)
 TONE_AMPS = 5e-6
 SETTLE_S = 5e-6
 RECORD_S = 25e-6
-RECORDED = ("load", "lower", "upper", "sensed")
+RECORDED = ("load", "lower", "upper", "sensed", "out_input")
+
+# ammeters between biquad_hi and the out stage
+OUT_SENSE_NETS = ("senseop", "senseon")
+OUT_SENSED = "i(v.xdut.vsenseop) - i(v.xdut.vsenseon)"
 
 
 def drive_volts(corner, code):
@@ -41,6 +48,45 @@ def drive_volts(corner, code):
     return [TONE_AMPS / value for value in delivered], delivered
 
 
+def sensed_out(text, source="top level"):
+    """The sensed top level with the out stage's inputs fed through 0 V sources as well.
+
+    The current entering the out stage is then OUT_SENSED. Anything but one out
+    instance on a single line, fed from biquad_hi's outputs, raises SimulationError.
+    """
+    lines = text.splitlines()
+    found = {}
+    for block in ("biquad_hi", "out"):
+        indices = [index for index, line in enumerate(lines)
+                   if line.split() and line.split()[0][0] in "xX" and line.split()[-1].lower() == block]
+        if len(indices) != 1:
+            raise spice.SimulationError(
+                f"{source}: {len(indices)} instance lines of {block}, expected exactly one")
+        found[block] = indices[0]
+    index = found["out"]
+    if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+        raise spice.SimulationError(f"{source}: the out instance continues on the next line")
+
+    # biquad_hi ports vl vss vgp inp inn outp outn, out ports vdd vss vl inp inn outp outn ibias
+    section = lines[found["biquad_hi"]].split()
+    stage = lines[index].split()
+    if len(section) != 9 or len(stage) != 10:
+        raise spice.SimulationError(f"{source}: biquad_hi or out has an unexpected number of ports")
+    outputs = [net.lower() for net in section[6:8]]
+    if [net.lower() for net in stage[4:6]] != outputs:
+        raise spice.SimulationError(f"{source}: the out stage is not fed from biquad_hi's outputs")
+    if set(re.findall(r"\S+", text.lower())) & set(OUT_SENSE_NETS):
+        raise spice.SimulationError(f"{source}: already uses a net named {' or '.join(OUT_SENSE_NETS)}")
+
+    # rewire the out stage's inputs through the ammeters
+    stage[4:6] = OUT_SENSE_NETS
+    lines[index] = " ".join(stage)
+    ammeters = [f"vsenseo{side} {net} {sense} dc 0"
+                for side, net, sense in zip("pn", outputs, OUT_SENSE_NETS)]
+    lines[index + 1:index + 1] = ammeters
+    return "\n".join(lines) + "\n"
+
+
 def record(corner, code, volts):
     """Time and the RECORDED signals of a two-tone transient with the given mixer amplitudes."""
     stimulus = bench.mixer(tones=list(zip(TONES_HZ, volts))) + "\n" + bench.injection(0)
@@ -50,11 +96,39 @@ def record(corner, code, volts):
         "let lower = v(xdut.lp) - v(xdut.ln)",
         "let upper = v(xdut.hp) - v(xdut.hn)",
         f"let sensed = {bench.SENSED}",
+        f"let out_input = {OUT_SENSED}",
         "wrdata tran.txt " + " ".join(RECORDED)])
-    folder, _ = corner.run("Filter two tones", code, corner.temp, corner.vdd, stimulus, control,
-                           sensed=True)
+
+    # sense biquad_lo's input and the out stage's input in one top level
+    top = sensed_out(bench.sensed_top(corner.top.read_text(), corner.top), corner.top)
+    body = "\n".join([f".include {corner.netlist}", top, bench.fixture(code, corner.mixer_common),
+                      stimulus])
+    folder, _ = corner.run_deck(corner.wrap("Filter two tones", corner.temp, corner.vdd, body, control))
     table = spice.read_wrdata(folder / "tran.txt", list(RECORDED))
     return table[:, 0], {name: table[:, index + 1] for index, name in enumerate(RECORDED)}
+
+
+def stage_im3_dbc(time, current, voltage):
+    """IM3 that a stage adds between its input current and its output voltage, in dBc of the weaker tone.
+
+    The products already in the input current are carried to the output with the
+    stage's own gain, taken at each product's frequency on the line through its
+    gains at the two tones, and removed before the products are compared.
+    """
+    low, high = TONES_HZ
+    freqs = [low, high, 2 * low - high, 2 * high - low]
+    inputs = measure.tone_phasors(time, current, freqs, t_start=SETTLE_S)
+    outputs = measure.tone_phasors(time, voltage, freqs, t_start=SETTLE_S)
+    floor = 10 ** (-measure.MISSING_TONE_DB / 20)
+    if min(abs(inputs[:2])) <= floor * max(abs(inputs[:2])) or max(abs(inputs[:2])) == 0:
+        raise spice.SimulationError("the tones are missing from the current entering the stage")
+
+    gains = outputs[:2] / inputs[:2]
+    slope = (gains[1] - gains[0]) / (high - low)
+    carried = [(gains[0] + slope * (f - low)) * inputs[index + 2] for index, f in enumerate(freqs[2:])]
+    own = [abs(outputs[index + 2] - carried[index]) for index in range(2)]
+    with np.errstate(divide="ignore"):
+        return measure.worst(*(20 * np.log10(value / min(abs(outputs[:2]))) for value in own))
 
 
 def twotone(corner):
@@ -67,11 +141,23 @@ def twotone(corner):
     time, signals = record(corner, code, volts)
     tones = measure.tone_amplitudes(time, signals["sensed"], TONES_HZ, t_start=SETTLE_S)
     products = {name: measure.im3_dbc(time, signals[name], *TONES_HZ, t_start=SETTLE_S)
-                for name in RECORDED}
+                for name in ("load", "lower", "upper", "sensed")}
     bench.report(sensed_low_ua=tones[0] * 1e6, sensed_high_ua=tones[1] * 1e6,
                  im3_dbc=products["load"], im3_lower_node_dbc=products["lower"],
                  im3_upper_node_dbc=products["upper"], im3_gm_dbc=products["sensed"],
                  trim_code=code)
+
+    # the out stage's own products, from the current entering it to the load
+    # A top level whose out stage draws no current (a voltage-input model) leaves
+    # the figure out, so that a row on it fails rather than reads a guess.
+    try:
+        out_im3 = stage_im3_dbc(time, signals["out_input"], signals["load"])
+    except spice.SimulationError as error:
+        print(f"error: im3_out_dbc not measured: {error}", file=sys.stderr, flush=True)
+        return
+    out_tones = measure.tone_amplitudes(time, signals["out_input"], TONES_HZ, t_start=SETTLE_S)
+    bench.report(out_input_low_ua=out_tones[0] * 1e6, out_input_high_ua=out_tones[1] * 1e6,
+                 im3_out_dbc=out_im3)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Two-tone intermodulation of the filter and its transconductor."""
+"""Two-tone intermodulation of the filter, its transconductor and its out stage."""
 
 import re
 import sys
@@ -120,7 +120,7 @@ def stage_im3_dbc(time, current, voltage):
     inputs = measure.tone_phasors(time, current, freqs, t_start=SETTLE_S)
     outputs = measure.tone_phasors(time, voltage, freqs, t_start=SETTLE_S)
     floor = 10 ** (-measure.MISSING_TONE_DB / 20)
-    if min(abs(inputs[:2])) <= floor * max(abs(inputs[:2])) or max(abs(inputs[:2])) == 0:
+    if not min(abs(inputs[:2])) > floor * max(abs(inputs[:2])):
         raise spice.SimulationError("the tones are missing from the current entering the stage")
 
     gains = outputs[:2] / inputs[:2]

@@ -11,6 +11,10 @@ from smidge import bench, spice
 
 CASES = Path(__file__).parent / "cases"
 CODE = 8
+
+# The received products sit near -50 dBc and the stage's own near -70 dBc. Stronger
+# received products would mix with the tones in the stage's cubic term and move its
+# own products off the third-order formula.
 GM_CUBIC = 0.7
 OUT_CUBIC = 4.0
 OUT_INPUT_OHMS = 1e3

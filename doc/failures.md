@@ -179,44 +179,48 @@ missing at typical, so IM3 and dynamic range stay in `signoff/pending` with atte
 These entries answer the design review, second review, D6 to D8. The figures are from the schematic, from
 `signoff sim signoff/smidge.toml BENCH --corner typical,slow_cold,fast_hot,sf_cold,fs_hot` runs of 2026-12-24.
 
-- **Transconductor IM3 at the hot corners.** The twotone bench read -57.7, -59.7, -43.7, -58.0 and -48.8 dBc for
-  the transconductor alone at typical, slow_cold, fast_hot, sf_cold and fs_hot. The cause is not the degeneration.
-  With its outputs held at their DC level, an intermediate version gave -75 dBc at fast_hot. biquad_lo's input
-  swings up to 0.13 V per side with products of its own at -25 dBc, and that swing reached pairs with little room.
-  At fast_hot the nfet pair had 0.22 V across it against a 0.12 V saturation voltage, because its sources sat at
-  0.45 V, where the L = 8 um nfet tails needed them. At fs_hot the pfet pair had 0.26 V against 0.13 V, because
-  its gates sat at vss while the fast pfet's Vgs fell. The nfet tails and their master are now L = 4 um, the
-  replica drop is 150 kOhm instead of 200 kOhm, and the nfet sources sit at 0.27 to 0.34 V. The pfet gates are
-  biased from a tap of that drop at 0.13 to 0.16 V, and the pfet tails use 1 um units at a lower overdrive, so
-  they keep 0.3 V at sf_cold. The transconductor now reads -60.0, -61.2, -56.1, -59.4 and -60.9 dBc, with 100.5 uS
-  at typical in gm_ac. The supply current rose by 0.4 uA and the dynamic range at typical moved from 46.16 to
-  46.15 dB, with the transconductor's share of the output noise at 1.9 % instead of 1.6 %.
+- **Transconductor IM3 at the hot corners.** The twotone bench read -57.7, -59.7, -43.7, -58.0 and -48.8 dBc for the
+  transconductor alone at typical, slow_cold, fast_hot, sf_cold and fs_hot. The gm_op bench did not show it (-56.5
+  dBc at fast_hot), because its load is a 20-unit diode that hardly swings. The cause is not the degeneration
+  either. With its outputs held at their DC level, an intermediate version gave -75 dBc at fast_hot. In the filter,
+  biquad_lo's input swings up to 0.13 V per side with products of its own at -25 dBc, and that swing reached pairs
+  with little room. At fast_hot the nfet pair had 0.22 V across it against a 0.12 V saturation voltage, because its
+  sources sat at 0.45 V, where the L = 8 um nfet tails needed them. At fs_hot the pfet pair had 0.26 V against 0.13
+  V, because its gates sat at vss while the fast pfet's Vgs fell. The nfet tails and their master are now L = 4 um,
+  the replica drop is 150 kOhm instead of 200 kOhm, and the nfet sources sit at 0.27 to 0.34 V. The pfet gates are
+  biased from a tap of that drop at 0.13 to 0.16 V, and the pfet tails use 1 um units at a lower overdrive, so they
+  keep 0.3 V at sf_cold. The transconductor now reads -60.0, -61.2, -56.1, -59.4 and -60.9 dBc, with 100.5 uS at
+  typical in gm_ac. The supply current rose by 0.4 uA and the dynamic range at typical moved from 46.16 to 46.15 dB,
+  with the transconductor's share of the output noise at 1.9 % instead of 1.6 %.
 - **Trials that did not help the transconductor.** Each was run at fast_hot on the whole filter, in a working deck
   at code 3 with two 50 mV tones. Twice as wide nfet tails left the IM3 where it was. A wider or longer nfet pair
   lost 1.4 to 1.5 dB, because its larger gate took more of the output swing through Cgd. Without drain junctions the
   IM3 moved by 0.2 dB, and without the wire estimate on gp by 0.4 dB. Moving the signal from the nfet pair to the
   pfet pair with unequal degeneration gained 1 dB and was not kept.
-- **Booster out of headroom (D8).** The common-gate nfet_01v8_lvt needs 0.70 V of Vgs with its body effect, so
-  the booster's output sat at 1.42 V at slow_cold and its pfet load was 77 mV into triode. The input impedance at
-  3 MHz rose to 1.09 kOhm there and to 307 Ohm at sf_cold, against 185 Ohm at typical. The common gate is now an nfet_03v3_nvt, whose Vgs is -0.21 to -0.03 V, so the
-  booster sits at 0.50 to 0.71 V and its load keeps 0.68 V or more above its saturation voltage. The input
-  impedance is 98 to 123 Ohm at the five corners (out_ac). The rows out_booster_headroom and out_input_impedance
-  keep the case.
+- **Booster out of headroom (D8).** The common-gate nfet_01v8_lvt needs 0.70 V of Vgs with its body effect, so the
+  booster's output sat at 1.42 V at slow_cold and its pfet load was 77 mV into triode. The input impedance at 3 MHz
+  rose to 1.09 kOhm there and to 307 Ohm at sf_cold, against 185 Ohm at typical, in out_ac at the corner's own rail
+  levels. The common gate is now an nfet_03v3_nvt, whose Vgs is -0.21 to -0.03 V, so the booster sits at 0.50 to
+  0.71 V and its load keeps 0.68 V or more above its saturation voltage. The input impedance is 98 to 123 Ohm at the
+  five corners (out_ac). The rows out_booster_headroom and out_input_impedance keep the case.
 - **Block benches at the typical rail levels.** out_op and out_ac held VL and VGP at their typical levels, so at
   fs_hot the stand-in for biquad_hi sank 11.9 uA into the out stage and the booster and impedance figures meant
   nothing. Both benches now take VL, VGP and iout from the real bias and rail blocks at code 8.
 - **One-unit references (D6).** The transconductor's pfet reference was one 2 um finger feeding two tails of eight,
-  and the out stage's was one 1 um finger feeding two fold sources of twelve. They are now three units each, and
-  the copies are built of the same units (24 per pfet tail, 36 per fold source, 3 per booster load). The pfet
-  copies of the out stage sit at a lower overdrive. With the native common gate, the out stage's share of the
-  output noise at typical moved from 3.75 to 3.99 %. The
-  transconductor's nfet replica and the out stage's 1:1 mirror keep one unit, with their reasons in the netlists.
-- **A noise total of NaN.** With the L = 4 um master, the reference nfet that feeds the pfet bias reports a NaN
-  total in the noise run. Its current reaches both pfet tails alike, so its differential output noise is exactly
-  zero, and ngspice's integration of a zero spectrum gives NaN. The band figure is not affected.
+  and the out stage's was one 1 um finger feeding two fold sources of twelve. They are now three units each, and the
+  copies are built of the same units (24 per pfet tail, 36 per fold source, 3 per booster load). The pfet copies of
+  the out stage sit at a lower overdrive. With the native common gate, the out stage's share of the output noise at
+  typical moved from 3.75 to 3.99 %. The transconductor's nfet replica and the out stage's 1:1 mirror keep one unit,
+  with their reasons in the netlists.
+- **Noise totals of NaN.** In the noise run of the mended transconductor, the channel-noise totals of the reference
+  nfet and of the pfet bias diode read NaN, as those of some bias and rail devices did before. Their currents reach
+  both halves alike, so their differential output noise is zero to rounding, and ngspice's integration of such a
+  spectrum most likely gives the NaN. The band spectrum that the dynamic range is taken from stays finite, and the
+  share parser lists these devices apart. The run is `signoff sim signoff/smidge.toml noise --corner typical`.
 - **The out stage's own IM3.** The twotone bench now senses the current entering the out stage as well, and
   prints `im3_out_dbc`, the products that the stage adds between that current and the load, with the products
   already in the current carried through the stage's gain and removed. It reads -80.9, -76.2, -87.1, -83.1 and
-  -79.9 dBc. A synthetic test with a cubic out stage agrees within 0.1 dB. A first version of that test, with
+  -79.9 dBc. out_op driven on both halves at the same 2.35 uA a side reads -76.4 dBc at slow_cold, against
+  -76.2 dBc from twotone. A synthetic test with a cubic out stage agrees within 0.1 dB. A first version of that test, with
   received products at -37 dBc, read 0.23 dB apart, because the stage's cubic term also mixes the tones with the
   products it receives. The test now keeps those products near -50 dBc.

@@ -27,65 +27,15 @@ iload vl 0 pwl(0 0 30u 0 30.1u 200u 60u 200u 60.1u 0 90u 0 90.1u -400u 120u -400
 
 .control
 set num_threads=1
-tran 20n 180u
+set wr_vecnames
+option numdgt=15
+
+* 1 ns steps, a hundred to a period of the rails' rings near 10 MHz and faster
+tran 1n 180u 0 1n
 echo "rail_step: five steps, at 30, 60, 90, 120 and 150 us"
 
-* take the level 25 to 29 us after each step as its final value
-let event = vector(5)
-let event[0] = 30u
-let event[1] = 60u
-let event[2] = 90u
-let event[3] = 120u
-let event[4] = 151u
-let residual_max = 0
-let failed = 0
-let k = 0
-while k < 5
-  let t0 = event[k]
-  let t_late = t0 + 10u
-  let t_end = t0 + 20u
-  let t_final = t0 + 25u
-  let t_stop = t0 + 29u
-  let k1 = k + 1
-
-  * compare the first peak with what is left after 10 us
-  foreach node vl vgp xunit
-    let final = -1
-    let early_max = -1
-    let early_min = -1
-    let late_max = -1
-    let late_min = -1
-    meas tran final avg v($node) from=$&t_final to=$&t_stop
-    meas tran early_max max v($node) from=$&t0 to=$&t_late
-    meas tran early_min min v($node) from=$&t0 to=$&t_late
-    meas tran late_max max v($node) from=$&t_late to=$&t_end
-    meas tran late_min min v($node) from=$&t_late to=$&t_end
-    if final < 0 | early_max < 0 | early_min < 0 | late_max < 0 | late_min < 0
-      let failed = 1
-    end
-    let peak = early_max - final
-    if final - early_min > peak
-      let peak = final - early_min
-    end
-    let left = late_max - final
-    if final - late_min > left
-      let left = final - late_min
-    end
-    let residual = 100 * left / peak
-    let peak_mv = 1e3 * peak
-    echo "peak_mv_$node$&k1 = $&peak_mv"
-    echo "residual_pct_$node$&k1 = $&residual"
-    if residual > residual_max
-      let residual_max = residual
-    end
-  end
-  let k = k + 1
-end
-if failed > 0
-  echo "rail_step: a measure did not run"
-  let residual_max = 1000
-end
-echo "residual_pct = $&residual_max"
+* write the rails for the post script, which reads them at full precision
+wrdata rails.txt vl vgp xunit
 
 * compare vl at 100 and 700 uA of load, and across the supply step
 meas tran vl_700 avg v(vl) from=55u to=59u

@@ -12,6 +12,7 @@ XPC2 pb vk e2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17
 
 * bias the pfet cascodes
 * narrow and long, about 0.33 V more VSG than the cascodes at every corner
+* single finger, since only the start-up sense XMQ copies it and no block current depends on it
 XPK vk vk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * two core units, about 40 nA
 XMK0 vk nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -45,6 +45,8 @@ XMF vdd vf vl vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd
 XCL vl vss sky130_fd_pr__cap_mim_m3_1 w=70.71 l=70.71
 
 * replicate one bdpair unit at the core's vl and vgp, its n-well on its own node xp
+* One unit, below the three-unit rule for ratio references: its error moves every core unit
+* together, so trim takes it out, and three units would add 4 uA against a 2 uA allowance.
 XREPN xp xp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XREPP xp vgp vl xp sky130_fd_pr__pfet_01v8 w=6.6 l=0.22 nf=1 ad=1.914 as=1.914 pd=13.78 ps=13.78
 

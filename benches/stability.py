@@ -30,7 +30,9 @@ PEAK_WINDOW_S = 10e-6
 LATE_S = 10e-6
 LATE_WINDOW_S = 2e-6
 
-# ring separation and peak floor
+# The ring is the sum of the modes, fitted to the record after each event, that oscillate above
+# SPLIT_HZ, which sets aside the designed 2 to 4 MHz response and any pole that does not oscillate.
+# Peaks under FLOOR of the ring's largest do not count.
 SPLIT_HZ = 10e6
 TOP_HZ = 500e6
 FIT_S = 200e-9
@@ -41,10 +43,10 @@ MISFIT = 1e-3
 GRID_S = 0.1e-9
 FLOOR = 0.05
 
-# each section's X1 and the Z nodes, by their nets in the top level
+# the load, each section's X1 and the Z nodes, by their nets in the top level
 NODES = {"outp": "outp", "outn": "outn", "lop": "xdut.gp", "lon": "xdut.gn", "hip": "xdut.lp",
          "hin": "xdut.ln", "zlop": KICK_NODES[0], "zlon": KICK_NODES[1], "zhip": KICK_NODES[2],
-         "zhin": KICK_NODES[3], "vl": "xdut.vl", "vgp": "xdut.vgp"}
+         "zhin": KICK_NODES[3]}
 
 
 def ring_part(time, values, start, split_hz=SPLIT_HZ, span=FIT_S, step=FIT_STEP_S, each=False):
@@ -53,11 +55,11 @@ def ring_part(time, values, start, split_hz=SPLIT_HZ, span=FIT_S, step=FIT_STEP_
     The record is fitted as a sum of damped exponentials (matrix pencil on a
     grid of step, at most MAX_MODES of them). The oscillating modes from
     split_hz to TOP_HZ, or a quarter of the sampling rate when that is lower,
-    are the ring, and the rest, the designed response and any pole that does
-    not oscillate, is set aside. With each set, every oscillating mode comes
-    back as a ring of its own, a list of waveforms on the grid. Unlike a filter this leaves the ring's peaks exact,
-    however fast it decays, and takes nothing from the event's onset. A fit that
-    misses the record by more than MISFIT of its swing raises ValueError.
+    are the ring. Unlike a filter, this leaves the ring's peaks exact however
+    fast it decays, and takes nothing from the event's onset. With each set,
+    every oscillating mode comes back as a ring of its own, a list of waveforms
+    on the grid. A fit that misses the record by more than MISFIT of its swing
+    raises ValueError.
     """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -217,7 +219,8 @@ def events(signals):
     found = [(name, start, start + EDGE_S, {"x1": watched}) for name, start, watched in steps]
     for index, half in enumerate(("lop", "lon", "hip", "hin")):
         watched = {"z": signals["z" + half], "x1": signals[half]}
-        found.append((f"kick_{half[:2]}_{half[2]}", kick_time(index), kick_time(index) + KICK_S, watched))
+        end = kick_time(index) + KICK_S + EDGE_S
+        found.append((f"kick_{half[:2]}_{half[2]}", kick_time(index), end, watched))
     return found
 
 

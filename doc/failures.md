@@ -173,3 +173,60 @@ elements have none.
 
 Nothing tried moves the line by more than about 1 dB at a fixed level in the loops, against the 8.2 dB still
 missing at typical, so IM3 and dynamic range stay in `signoff/pending` with attempt 1's figures.
+
+## Stability, rail loops and brown-out
+
+The stability bench picks the trim code like the other command benches and runs one transient at 0.2 ns steps: a
+1 uA differential step at 5 us and a common-mode step at 25 us into the transconductor's outputs, then a 2 uA, 1 ns
+kick into each Z node, 3 us apart. The residual is read at the load as the locked row defines it. The damping is
+read at biquad_lo's X1 for the steps and at the kicked Z node and its half's X1 for the kicks. The rail bench
+steps the load of VL and the supply, and its post script reads VL, VGP and the core unit's X level at full
+precision. These are the entries met while building both benches.
+
+- **The rail residual read exactly 0.** The deck compared `meas` results, and ngspice keeps a measure's result
+  with the seven digits that it prints. Around a 1 V level the late window and the final value then round to the
+  same number whenever the rail has settled to better than 1 uV, which it had (about 0.1 nV left after 10 us), so
+  the figure was a rounding, not a failed measure or a coarse step. The deck now writes the rails with `wrdata` at
+  15 digits, the post script takes the residual in double precision (2.8e-4 % at typical), and the step went from
+  20 to 1 ns.
+- **A filter split made rings of its own.** A Blackman-windowed sinc at 10 MHz, subtracted from the record, left
+  its own kernel's sidelobes after every fast edge, which read as a ring of 0.44 on every rail step and 1 to 3 at
+  the load. A twiced Gaussian had no sidelobes, but it leaked the onset of the designed response and read a
+  synthetic 50 MHz ring of 0.2 as 0.36 to 0.39. The bench now fits the record after the stimulus as a sum of damped
+  exponentials (matrix pencil) and keeps the oscillating modes above 10 MHz as the ring. Synthetic rings of 0.2,
+  0.35 and 0.5 on a 3 MHz ring read exactly, and the lo and hi rings read the same at Z and at X1 (0.21 and 0.11 at
+  typical).
+- **The load is no place to judge the loop.** The step reaches the load through both sections' output copies and
+  the out stage, and arrives as a few lobes of growing size, not a ring (ratios of 1.5 to 3). biquad_hi's X1 shows
+  the same for a step into biquad_lo. Each event is judged where it enters its loop.
+- **A window edge is no peak.** A mode that starts partway through a lobe gave its value at the window's first
+  sample as a peak (ratios of 0.6 to 0.9 on the rails). Only interior extrema count now.
+- **The rails' rings overlap.** After a load step VGP dips 6 mV with VL through the core pfets' gates, bounces
+  by 0.4 mV as VL recovers, and then dips 5 mV as the servo corrects, so the peaks of the sum read 13 and 6.7.
+  Each mode on its own is damped to 0.004 to 0.17 a half-cycle. The rail bench therefore takes every oscillating
+  mode from 250 kHz up as a ring of its own. A 5 pF MIM from VGP to VL, tried so that VGP would follow VL, raised
+  the worst mode from 0.14 to 0.23 at typical and was not kept.
+- **The brown-out does not stop the bias.** At 0.9 V the core still carries 3.0 uA of rail current at slow_cold and
+  5.6 uA at typical, so the row measures a recovery, not a restart. A dip to 0.3 V on the slow_cold deck, where the
+  rail current falls to zero, restarts in 5.4 us. The start-up node falls with VDD to 0.49 V and its MIM still
+  holds it at 0.57 V when VDD is back at 1 V, so XMS kicks the core again. The circuit needed no change.
+
+The ratio references of the bias and rail (the design review, second review, D6) are all three units or more
+except the one-unit VGP replica, whose error moves every core unit together and is trimmed out, and the cascode
+bias diode XPK, which only the start-up sense copies. Both carry the reason beside them.
+
+| row | limit | typical | slow_cold | fast_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| ringing left after 10 us (%) | 1 | 2.6e-6 | 8.5e-6 | 3.0e-6 | 3.9e-6 | 2.4e-6 |
+| damping, worst step or kick | 0.35 | 0.215 | 0.213 | 0.205 | 0.216 | 0.210 |
+| damping, biquad_hi's Z kicks | printed | 0.111 | 0.116 | 0.102 | 0.107 | 0.113 |
+| rail residual after 10 us (%) | 1 | 2.8e-4 | 6.3e-4 | 8.8e-5 | 3.0e-4 | 2.9e-4 |
+| rail damping, VL and VGP | 0.35 | 0.137 | 0.165 | 0.155 | 0.100 | 0.177 |
+| start-up settling (us) | 20 | 5.05 | 6.91 | 3.28 | 6.56 | 4.09 |
+| settling after the brown-out (us) | 20 | 2.21 | 2.73 | 2.20 | 3.43 | 3.28 |
+| trim code of the stability run | 0 to 15 | 8 | 13 | 3 | 6 | 9 |
+
+The figures are from the schematic, with `signoff sim signoff/smidge.toml BENCH --corner
+typical,slow_cold,fast_hot,sf_cold,fs_hot` for BENCH stability, rail_step and startup on the design as committed.
+biquad_lo's ring sets the worst damping at every corner, and the worst rail ring comes after the load falls from
+500 to 100 uA. You can see each event's figure in the bench's output (`damping_kick_lo_p`, `damping_vgp3` and so on).

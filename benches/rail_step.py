@@ -61,7 +61,9 @@ def figures(time, signals):
 
 def main():
     try:
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        if not os.environ.get("SIGNOFF_DIR"):
+            raise OSError("not run by signoff: SIGNOFF_DIR unset")
+        folder = Path(os.environ["SIGNOFF_DIR"])
         table = spice.read_wrdata(folder / "rails.txt", list(RAILS))
         time = table[:, 0]
         found = figures(time, {rail: table[:, index + 1] for index, rail in enumerate(RAILS)})

@@ -209,10 +209,9 @@ def events(signals):
     """Name, start, end of stimulus and the signals watched, for every step and kick.
 
     A step is watched at biquad_lo's X1, where it enters, and a kick at its own
-    Z node and at its half's X1. A step seen further on, at biquad_hi's X1 or at
-    the load, arrives through the section outputs as a bump a few ns wide, which
-    the split at 10 MHz cannot tell from a ring, and biquad_hi's loop has its
-    own kicks.
+    Z node and at its half's X1. Further on, at biquad_hi's X1 and at the load,
+    both sections' rings and the out stage's arrive together, and the peaks of
+    their sum say nothing of any one loop.
     """
     steps = [("differential", STEP_DIFFERENTIAL_S, signals["lop"] - signals["lon"]),
              ("common", STEP_COMMON_S, (signals["lop"] + signals["lon"]) / 2)]

@@ -196,9 +196,10 @@ precision. These are the entries met while building both benches.
   exponentials (matrix pencil) and keeps the oscillating modes above 10 MHz as the ring. Synthetic rings of 0.2,
   0.35 and 0.5 on a 3 MHz ring read exactly, and the lo and hi rings read the same at Z and at X1 (0.21 and 0.11 at
   typical).
-- **The load is no place to judge the loop.** The step reaches the load through both sections' output copies and
-  the out stage, and arrives as a few lobes of growing size, not a ring (ratios of 1.5 to 3). biquad_hi's X1 shows
-  the same for a step into biquad_lo. Each event is judged where it enters its loop.
+- **The load is no place to judge the loop.** Further down the chain both sections' rings and the out stage's
+  arrive together. At typical the peaks of their sum read 0.32 to 0.49 at biquad_hi's X1 and up to 0.43 at the
+  load, while biquad_lo's ring reads 0.21 and biquad_hi's 0.11 there on their own. Each event is judged where it
+  enters its loop.
 - **A window edge is no peak.** A mode that starts partway through a lobe gave its value at the window's first
   sample as a peak (ratios of 0.6 to 0.9 on the rails). Only interior extrema count now.
 - **The rails' rings overlap.** After a load step VGP dips 6 mV with VL through the core pfets' gates, bounces

@@ -231,3 +231,7 @@ The figures are from the schematic, with `signoff sim signoff/smidge.toml BENCH 
 typical,slow_cold,fast_hot,sf_cold,fs_hot` for BENCH stability, rail_step and startup on the design as committed.
 biquad_lo's ring sets the worst damping at every corner, and the worst rail ring comes after the load falls from
 500 to 100 uA. You can see each event's figure in the bench's output (`damping_kick_lo_p`, `damping_vgp3` and so on).
+
+The figure follows the loop. With biquad_lo's X1 shunt cut from four MIM units to one (0.2 pF) on a copy of the
+netlist, the typical run read 0.350 for biquad_lo's ring and 0.110 for biquad_hi's, while the residual stayed at
+1.7e-6 %.

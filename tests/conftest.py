@@ -1,10 +1,16 @@
 """Shared test fixtures."""
 
-import re
-import shutil
-from pathlib import Path
+import os
 
-import pytest
+# keep numpy's BLAS on one thread before any test imports it
+for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(name, "1")
+
+import re  # noqa: E402
+import shutil  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+import pytest  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -2,6 +2,7 @@
 .include ../design/diff.sp
 .include ../design/bias.sp
 .include ../design/rail.sp
+.include ../design/gm.sp
 
 * ramp the supply over 10 us through 1 Ohm, then brown out to 0.9 V from 61 to 66 us and to 0.3 V from 121 to 126 us
 vsupply supply 0 pwl(0 0 1u 0 11u {vdd} 60u {vdd} 61u 0.9 66u 0.9 67u {vdd} 120u {vdd} 121u 0.3 126u 0.3 127u {vdd})
@@ -13,7 +14,11 @@ vrail irail railpin 0
 Xrail vdd 0 vl vgp railpin ishift rail
 vgm igm gmload 0
 vout iout outload 0
-Xgmload gmload gmload 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 nf=5 ad=0.725 as=0.725 pd=7.9 ps=7.9
+
+* load igm with the transconductor, whose own bias loop must start too, into 3-unit diodes
+Xgm vdd 0 0 0 gp gn gmload gm
+Xgp vl 0 vgp gp gp bdpair n=3
+Xgn vl 0 vgp gn gn bdpair n=3
 Xoutload outload outload 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=2 nf=5 ad=0.725 as=0.725 pd=7.9 ps=7.9
 
 * load the rail with 250 units plus one

@@ -11,6 +11,13 @@ Xmaster master_drain ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 nf=5
 Xmaster_cascode ibias ngate_bias master_drain vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=5
 + ad=5.8 as=5.8 pd=42.9 ps=42.9
 
+* Start the bias loop
+* The cascode gate and pbias can hold each other at zero current, with ibias pulled to the
+* supply. The follower then lifts ngate_bias from ibias, and once the master conducts it sits
+* about 0.16 V below ngate_bias, far under its threshold.
+Xstart vdd ibias ngate_bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Derive the pfet tail bias
 Xreference reference_drain ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58

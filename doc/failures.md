@@ -203,6 +203,18 @@ These entries answer the design review, second review, D6 to D8. The figures are
   levels. The common gate is now an nfet_03v3_nvt, whose Vgs is -0.21 to -0.03 V, so the booster sits at 0.50 to
   0.71 V and its load keeps 0.68 V or more above its saturation voltage. The input impedance is 98 to 123 Ohm at the
   five corners (out_ac). The rows out_booster_headroom and out_input_impedance keep the case.
+- **Transconductor bias dead in some mismatch samples.** In 2 of 20 mismatch samples at slow_cold and 3 at
+  sf_cold, the response bench found the filter about 33 dB down with a single passband maximum. In each, the
+  transconductor's bias had no current. Its cascode gate (ngate_bias, fed from pbias through Xreplica_feed) and
+  pbias (fed through Xreference_cascode, gated by ngate_bias) can hold each other at zero current, with ibias pulled
+  to the supply, and the operating point that ngspice found depended on the draw, the code and the netlist. The same
+  state appeared with the mended transconductor (slow_cold sample 3). A follower nfet_01v8 from ibias to ngate_bias
+  now lifts the cascode gate whenever ibias rises to the supply, and sits about 0.16 V below ngate_bias, far under
+  its threshold, once the master conducts. The operating point at code 8 moved by under 1 uV at the five corners.
+  The 20 samples at slow_cold now all give a value (worst 2.36 dB, sample 17), and those at sf_cold too (worst
+  1.57 dB), in `signoff sim signoff/smidge.toml response --corner slow_cold --samples 20` and the same at sf_cold.
+  The start-up bench now loads igm with the real transconductor, so its currents must settle after power-up and
+  after each brown-out.
 - **Block benches at the typical rail levels.** out_op and out_ac held VL and VGP at their typical levels, so at
   fs_hot the stand-in for biquad_hi sank 11.9 uA into the out stage and the booster and impedance figures meant
   nothing. Both benches now take VL, VGP and iout from the real bias and rail blocks at code 8.
@@ -259,9 +271,10 @@ precision. These are the entries met while building both benches.
   mode from 250 kHz up as a ring of its own. A 5 pF MIM from VGP to VL, tried so that VGP would follow VL, raised
   the worst mode from 0.14 to 0.23 at typical and was not kept.
 - **The brown-out does not stop the bias.** At 0.9 V the core still carries 3.0 uA of rail current at slow_cold and
-  5.6 uA at typical, so the row measures a recovery, not a restart. A dip to 0.3 V on the slow_cold deck, where the
-  rail current falls to zero, restarts in 5.4 us. The start-up node falls with VDD to 0.49 V and its MIM still
-  holds it at 0.57 V when VDD is back at 1 V, so XMS kicks the core again. The circuit needed no change.
+  5.6 uA at typical, so a dip to 0.9 V measures a recovery, not a restart. The start-up bench now dips a second
+  time, to 0.3 V, where the rail current falls to 9 nA at slow_cold, and the brown-out row takes the longer of the
+  two. The start-up node falls with VDD to 0.49 V and its MIM still holds it at 0.57 V when VDD is back at 1 V, so
+  XMS kicks the core again. The circuit needed no change.
 
 The ratio references of the bias and rail (the design review, second review, D6) are all three units or more
 except the one-unit VGP replica, whose error moves every core unit together and is trimmed out, and the cascode
@@ -275,11 +288,12 @@ bias diode XPK, which only the start-up sense copies. Both carry the reason besi
 | rail residual after 10 us (%) | 1 | 2.8e-4 | 6.3e-4 | 8.8e-5 | 3.0e-4 | 2.9e-4 |
 | rail damping, VL and VGP | 0.35 | 0.137 | 0.165 | 0.155 | 0.100 | 0.177 |
 | start-up settling (us) | 20 | 5.05 | 6.91 | 3.28 | 6.56 | 4.09 |
-| settling after the brown-out (us) | 20 | 2.21 | 2.73 | 2.20 | 3.43 | 3.28 |
+| settling after the brown-outs, the longer (us) | 20 | 4.81 | 5.48 | 4.36 | 4.71 | 5.20 |
 | trim code of the stability run | 0 to 15 | 8 | 13 | 3 | 6 | 9 |
 
 The figures are from the schematic, with `signoff sim signoff/smidge.toml BENCH --corner
 typical,slow_cold,fast_hot,sf_cold,fs_hot` for BENCH stability, rail_step and startup on the design as committed.
+The start-up rows come from the run after the second dip and the transconductor's start-up were added.
 biquad_lo's ring sets the worst damping at every corner, and the worst rail ring comes after the load falls from
 500 to 100 uA. You can see each event's figure in the bench's output (`damping_kick_lo_p`, `damping_vgp3` and so on).
 

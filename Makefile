@@ -7,7 +7,7 @@ CONFIG := signoff/smidge.toml
 BENCH ?= chain
 CORNER ?= typical
 
-.PHONY: all test bench signoff fit review r1 r2 r3 r4 r5 r6 r7 plots clean
+.PHONY: all test bench signoff fit review r1 r2 r3 r4 r5 r6 r7 mismatch plots clean
 
 all: test signoff
 
@@ -33,8 +33,12 @@ review: r1 r2 r4 r5 r6 r7
 r1:
 	signoff sim $(CONFIG) diff_ac --corner typical
 
-r2 r3:
+r2:
 	signoff sim $(CONFIG) biquad_ac --corner typical
+
+# b and c of each section moved by 1 %, at the typical trim code
+r3:
+	signoff sim $(CONFIG) ratio --corner typical -j 2 --out build/r3
 
 r4:
 	signoff sim $(CONFIG) poles --corner typical
@@ -49,6 +53,14 @@ r6:
 r7:
 	signoff sim $(CONFIG) noise --corner typical
 	signoff sim $(CONFIG) power --corner typical
+
+# 200 mismatch samples of the response at typical, with the five largest ripples last
+mismatch:
+	signoff sim $(CONFIG) response --corner typical --samples 200 -j 2 --out build/mismatch; \
+	status=$$?; \
+	echo "largest ripple samples (dB):"; \
+	grep '^ripple_mismatch,' build/mismatch/spec/values.csv | sort -t, -k3 -g | tail -n 5; \
+	exit $$status
 
 # datasheet plots, written by doc/plots.py from fresh response runs
 plots:

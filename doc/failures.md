@@ -173,3 +173,164 @@ elements have none.
 
 Nothing tried moves the line by more than about 1 dB at a fixed level in the loops, against the 8.2 dB still
 missing at typical, so IM3 and dynamic range stay in `signoff/pending` with attempt 1's figures.
+
+## Mismatch at every corner
+
+The locked mismatch row is judged at typical only. The project's row `ripple_mismatch_corners` holds the same
+figure, limit and 20 samples at the four other corners, so that every corner prints its worst sample. The runs below
+are `signoff sim signoff/smidge.toml response --corner CORNER --samples 20 -j 2 --out build/base_CORNER` of
+2026-12-24 on the design as committed (schematic, default seeds). The same runs made again at the end
+(`--out build/final_CORNER`) gave the same value for every sample.
+
+| corner | nominal ripple (dB) | worst sample (dB) | samples over 2 dB | samples without a value |
+|---|---|---|---|---|
+| typical | 0.91 | 1.85 (sample 17) | none | none |
+| slow_cold | 1.19 | 2.54 (sample 17) | 3, 6, 17 | 2, 20 |
+| fast_hot | 0.39 | 0.85 (sample 3) | none | none |
+| sf_cold | 0.82 | 1.71 (sample 17) | none | 2, 3, 20 |
+| fs_hot | 1.03 | 1.66 (sample 17) | none | none |
+
+A sample without a value failed with a single passband maximum. Two causes were found, and only the second lies in
+the sections.
+
+### Transconductor bias collapse
+
+In every sample without a value, the operating point of the transconductor's bias has no current: `igm` sits at the
+supply, `ngate_bias` at 0.18 to 0.28 V and `pbias` near 1.0 V. The loop formed by `Xreference_cascode` (gated by
+`ngate_bias`) and `Xreplica_feed` (gated by `pbias`) has a zero-current state and nothing pulls it out, so the
+operating point that ngspice finds depends on the mismatch draw, the trim code and the rest of the netlist. With the
+filter dead, the response peaks near -33 dB and its -3 dB edges fall on one section. Silencing the mismatch of the
+bias devices alone (`Xmaster`, `Xreference`, their cascodes, `Xpbias`, `Xreplica` and `Xreplica_feed`) in slow_cold
+samples 3 and 20 restores both (2.14 and 1.54 dB), while silencing every device of both sections does not.
+
+The collapse also steers the trim search. Slow_cold sample 3 collapses at codes 7, 3 and 6 at 27 C, picks code 6
+where code 13 is right, and reads 2.12 dB off trim. Typical sample 3 collapses at codes 8, 9 and 11 and passes only
+because its search ends on code 7. The same state was found in attempts 1 and 2 below, where it hit other samples
+(typical sample 3 in attempt 2). The transconductor needs a start-up for that loop before the mismatch rows can be
+judged at any corner.
+
+### Section mismatch
+
+To find which devices set the rest, each sample's last AC deck was run again with the mismatch of chosen section
+devices silenced through the kit subcircuits' `mult` parameter, which divides only the mismatch term, so every
+other device keeps its draw and the trim code is held. These reruns were made with scratch scripts under `build/`
+that are not kept in the repository. At slow_cold on the committed design:
+
+| devices silenced | sample 6 (dB) | sample 17 (dB) | worst of the 17 samples free of the collapse (dB) |
+|---|---|---|---|
+| none | 2.01 | 2.54 | 2.54 |
+| every nfet of both sections | 1.98 | 2.37 | 2.37 |
+| every pfet of both sections | 1.23 | 1.33 | 1.82 |
+| every device of both sections | 1.19 | 1.22 | 1.38 |
+| Z diode `XZ` | 1.55 | 2.06 | 2.06 |
+| Z copy `XZO` | 1.58 | 2.36 | 2.36 |
+| X1 pair | 2.41 | 2.22 | 2.41 |
+| Y1 pair | 1.75 | 2.46 | 2.46 |
+| Y2 pair | 1.90 | 2.39 | 2.39 |
+| `XOB` | 2.08 | 2.39 | 2.39 |
+| `XO12` | 2.04 | 2.49 | 2.49 |
+| `XOC` | 2.11 | 2.51 | 2.51 |
+
+Each row that names an instance silences its nfet and pfet in both sections and both halves. The samples free of
+the collapse are all but 2, 3 and 20.
+
+The bulk-driven pfets set most of the spread. A pfet unit (6.6/0.22 um) has about 4.9 mV of threshold spread
+against 5.5 mV for the nfet unit (0.5/2 um), but works at 2.5 times the nfet's gm/ID (16.6 against 6.7 per volt in
+the Y1 pair at slow_cold, from the operating point). Their error appears as DC current into the next node and as a
+shift of each diode node's current, and it is spread over many devices, with the Z mirror (4-unit diode) the
+largest single share. Even nfets of unlimited area leave sample 17 at 2.37 dB, so a
+larger nfet gate cannot close slow_cold. The MIM ratio plays no part (the kit gives 0.47 % over the square root of
+the area in um2, under 0.03 % here). A 0.5 uA DC current into one node of one half moves the slow_cold ripple by up
+to 0.1 dB at Y1 and Y2 and by 0.01 dB at X1 and X2. The spread also grows with the nominal ripple, which is highest
+at slow_cold (section Q highest at ss and 0 C).
+
+The pfet area cannot grow here without the rail. VGP comes from a replica of one 6.6/0.22 um unit in the rail, so a
+longer pfet in the sections carries a different current at the same VGP. Two fingers in series and two in parallel
+per unit, tried on the nominal slow_cold deck before any refit, left the trim at its end code (15) and the centre at
+2.48 MHz.
+
+### Attempts
+
+| attempt | what changed | typical | slow_cold | fast_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| committed | fit to a 0.9 dB Chebyshev | 1.85 | 2.54, 2 without a value | 0.85 | 1.71, 3 without a value | 1.66 |
+| 1 | fit to 0.75 dB (sides 16.03, 12.19, 14.33, 6.50 um) | 1.62 | 2.22, 2 without a value | 0.73 | 1.50, 3 without a value | 1.44 |
+| 2 | attempt 1 with the output copies split 6 and 3 units in both sections, refitted (15.97, 12.34, 14.00, 6.47 um) | 1.63, 1 without a value | 2.21, 3 without a value | 0.74 | 1.26, 4 without a value | 1.44 |
+| 3 | three variants of attempt 2, on slow_cold samples 6 and 17 only | | see below | | | |
+
+Each cell is the worst sample with a value in dB. The runs are `--out build/a1_CORNER` and `build/a2_CORNER`, made
+with the same command as above after `make fit`.
+
+- **Attempt 1** lowered the fit target (`FIT_RIPPLE_DB`) from 0.9 to 0.75 dB. Every sample's ripple fell by 0.1 to
+  0.3 dB, but the chain gain at typical fell to -2.64 dB against the -2.5 dB row, because the refitted MIMs lower
+  the section gain (peak -1.87 dB against -0.35). Its nominal width at slow_cold is 2.64 MHz.
+- **Attempt 2** took back the gain without more current by splitting the 18 output units equally between the
+  sections (6 and 3 in each, against 8 and 4 in biquad_lo and 4 and 2 in biquad_hi), with the well estimates on Y1
+  and Y2 moved by 0.675 fF a unit. The chain gain at typical is -1.78 dB
+  (`signoff sim signoff/smidge.toml chain --corner typical -j 2 --out build/a2_chain`). Slow_cold sample 17 still
+  reads 2.21 dB, sf_cold sample 17 loses its lower maximum (2.03 dB over the band), and typical sample 3 now lands
+  in the collapsed transconductor at every code its search tries. Since it turns a met typical row into a miss, it
+  is not kept.
+- **Attempt 3** tried three changes to attempt 2 on slow_cold samples 6 and 17 alone. Each was refitted by the fit
+  bench and run with the samples' own headers and seeds, every sample trimmed on its own, by the scratch scripts
+  above (`build/wi_split`, `build/wi_z`, `build/wi_f70`). X pairs of 2 units and Y pairs of 4 units in all four
+  differentiators keep the copy gains and the current and gave 1.74 and 2.16 dB. The Z mirror at 6 and 12 units gave
+  1.56 and 2.04 dB for 48 uA more, with the fitted peak gain at -2.11 dB against -1.00. A 0.68 dB fit target gave
+  1.57 and 2.05 dB, with the nominal slow_cold width at 2.69 MHz and the fitted peak gain at -1.81 dB, which by
+  attempt 1's offset puts the chain near -2.6 dB (not run). None reaches 2.0 dB on sample 17 within the current,
+  width and gain rows, so none was run at every corner.
+
+The committed design is kept. Slow_cold misses the row on its own samples 6 and 17 (2.01 and 2.54 dB), and
+slow_cold and sf_cold also miss it through the transconductor's collapse. Closing slow_cold in the sections needs
+larger bulk-driven pfets, together with the rail's replica, or a resynthesis with the poles further above f0, which
+lowers the Q sensitivity to every ratio (the design review's R3).
+
+### Ratio references
+
+The second review (D6) asks for no ratio reference below 3 units. Every copy of both sections is referenced to a
+diode of 3 units or more, and `tests/test_ratio_rule.py` checks it on the section files.
+
+| copy | biquad_lo units | biquad_hi units | reference |
+|---|---|---|---|
+| `XO12` | 13 | 13 | Y1 pair, 3 units |
+| `XOB` | 6 | 6 | Y1 pair, 3 units |
+| `XOW1` | 8 | 4 | Y1 pair, 3 units |
+| `XOC` | 7 | 7 | Y2 pair, 3 units |
+| `XOW2` | 4 | 2 | Y2 pair, 3 units |
+| `XZO` | 8 | 8 | Z diode `XZ`, 4 units |
+
+### 200 samples at typical
+
+`make mismatch` runs `signoff sim signoff/smidge.toml response --corner typical --samples 200 -j 2 --out
+build/mismatch` and lists the five largest ripples. On the committed design (2026-12-24, schematic, 27 minutes at
+`-j 2`) all 200 samples gave a value, the worst reads 3.00 dB (sample 129), and 3 samples exceed 2.0 dB (129 at
+3.00, 105 at 2.12 and 148 at 2.06 dB), so the row misses. Four samples (61, 105, 129 and 135) were measured with the
+transconductor collapsed, with the peak gain at -23 to -32 dB. The response bench still finds two maxima in that
+dead response, so it prints a ripple for them (1.94, 2.12, 3.00 and 1.86 dB). Of the 196 live samples the worst is
+sample 148 at 2.06 dB, the only one over 2.0 dB.
+
+### b and c moved by 1 %
+
+The design review's R3 asks for the ripple with b and c each moved by 1 %. `make r3` runs the `ratio` bench
+(`signoff sim signoff/smidge.toml ratio --corner typical -j 2 --out build/r3`). It picks the trim code of the
+nominal design at 27 C and 1.8 V (code 8) and keeps it, then widens one copy of one section by 1 % in a copy of the
+netlist: `XOB` for b (6 units against the 3-unit Y1 pair) and `XOC` for c (c is the product of `XO12`, `XOC` and
+the Z mirror). Each copy's nfet and pfet widths and junction areas are multiplied by 1.01 or 0.99 through the
+bench's own `bdpair_scaled`, so the product's netlist carries no switch. Results on the committed design at
+typical (schematic, 2026-12-24):
+
+| case | ripple (dB) | band ripple (dB) | width (MHz) | centre (MHz) |
+|---|---|---|---|---|
+| nominal | 0.91 | 0.94 | 2.483 | 3.001 |
+| biquad_lo b +1 % | 1.05 | 1.09 | 2.453 | 2.996 |
+| biquad_lo b -1 % | 0.87 | 0.97 | 2.496 | 3.006 |
+| biquad_lo c +1 % | 0.95 | 0.95 | 2.491 | 2.994 |
+| biquad_lo c -1 % | 0.87 | 0.97 | 2.477 | 3.009 |
+| biquad_hi b +1 % | 1.03 | 1.03 | 2.486 | 3.013 |
+| biquad_hi b -1 % | 0.96 | 1.14 | 2.452 | 2.990 |
+| biquad_hi c +1 % | 0.89 | 0.98 | 2.468 | 2.996 |
+| biquad_hi c -1 % | 0.93 | 0.93 | 2.500 | 3.006 |
+
+A 1 % error in b moves the ripple by up to 0.14 dB and the untrimmed centre by up to 0.4 %, where the review
+computed 4.2 % of f0 for a pole far below 3 f0. Every case keeps two passband maxima, and the bench exits non-zero
+if a case loses one.

@@ -199,9 +199,10 @@ In every sample without a value, the operating point of the transconductor's bia
 supply, `ngate_bias` at 0.18 to 0.28 V and `pbias` near 1.0 V. The loop formed by `Xreference_cascode` (gated by
 `ngate_bias`) and `Xreplica_feed` (gated by `pbias`) has a zero-current state and nothing pulls it out, so the
 operating point that ngspice finds depends on the mismatch draw, the trim code and the rest of the netlist. With the
-filter dead, the response peaks near -33 dB and its -3 dB edges fall on one section. Silencing the mismatch of the
-bias devices alone (`Xmaster`, `Xreference`, their cascodes, `Xpbias`, `Xreplica` and `Xreplica_feed`) in slow_cold
-samples 3 and 20 restores both (2.14 and 1.54 dB), while silencing every device of both sections does not.
+filter dead, the response peaks near -33 dB, and the centre and width read from it mean nothing. Silencing the
+mismatch of the bias devices alone (`Xmaster`, `Xreference`, their cascodes, `Xpbias`, `Xreplica` and
+`Xreplica_feed`) in slow_cold samples 3 and 20 restores both (2.14 and 1.54 dB), while silencing every device of
+both sections does not.
 
 The collapse also steers the trim search. Slow_cold sample 3 collapses at codes 7, 3 and 6 at 27 C, picks code 6
 where code 13 is right, and reads 2.12 dB off trim. Typical sample 3 collapses at codes 8, 9 and 11 and passes only
@@ -234,15 +235,15 @@ that are not kept in the repository. At slow_cold on the committed design:
 Each row that names an instance silences its nfet and pfet in both sections and both halves. The samples free of
 the collapse are all but 2, 3 and 20.
 
-The bulk-driven pfets set most of the spread. A pfet unit (6.6/0.22 um) has about 4.9 mV of threshold spread
-against 5.5 mV for the nfet unit (0.5/2 um), but works at 2.5 times the nfet's gm/ID (16.6 against 6.7 per volt in
-the Y1 pair at slow_cold, from the operating point). Their error appears as DC current into the next node and as a
-shift of each diode node's current, and it is spread over many devices, with the Z mirror (4-unit diode) the
-largest single share. Even nfets of unlimited area leave sample 17 at 2.37 dB, so a
-larger nfet gate cannot close slow_cold. The MIM ratio plays no part (the kit gives 0.47 % over the square root of
-the area in um2, under 0.03 % here). A 0.5 uA DC current into one node of one half moves the slow_cold ripple by up
-to 0.1 dB at Y1 and Y2 and by 0.01 dB at X1 and X2. The spread also grows with the nominal ripple, which is highest
-at slow_cold (section Q highest at ss and 0 C).
+The bulk-driven pfets set most of the spread. A pfet unit (6.6/0.22 um) has about 4.9 mV of threshold spread against
+5.5 mV for the nfet unit (0.5/2 um), but works at 2.5 times the nfet's gm/ID (16.6 against 6.7 per volt in the Y1
+pair at slow_cold, from the operating point). Their error appears as DC current into the next node and as a shift of
+each diode node's current, and it is spread over many devices, with the Z mirror (4-unit diode) the largest single
+share. Even nfets of unlimited area leave sample 17 at 2.37 dB, so a larger nfet gate cannot close slow_cold. The
+MIM ratio plays no part (the kit gives 0.47 % over the square root of the area in um2, 0.03 to 0.07 % a unit here).
+A 0.5 uA DC current into one node of one half moves the slow_cold ripple by up to 0.1 dB at Y1 and Y2, 0.03 dB at Z
+and 0.02 dB at X2, and 0.5 uA into X1 of both halves moves it by 0.04 dB. The spread also grows with the nominal
+ripple, which is highest at slow_cold (section Q highest at ss and 0 C).
 
 The pfet area cannot grow here without the rail. VGP comes from a replica of one 6.6/0.22 um unit in the rail, so a
 longer pfet in the sections carries a different current at the same VGP. Two fingers in series and two in parallel
@@ -261,14 +262,14 @@ per unit, tried on the nominal slow_cold deck before any refit, left the trim at
 Each cell is the worst sample with a value in dB. The runs are `--out build/a1_CORNER` and `build/a2_CORNER`, made
 with the same command as above after `make fit`.
 
-- **Attempt 1** lowered the fit target (`FIT_RIPPLE_DB`) from 0.9 to 0.75 dB. Every sample's ripple fell by 0.1 to
-  0.3 dB, but the chain gain at typical fell to -2.64 dB against the -2.5 dB row, because the refitted MIMs lower
+- **Attempt 1** lowered the fit target (`FIT_RIPPLE_DB`) from 0.9 to 0.75 dB. Every sample's ripple fell, by up to
+  0.33 dB, but the chain gain at typical fell to -2.64 dB against the -2.5 dB row, because the refitted MIMs lower
   the section gain (peak -1.87 dB against -0.35). Its nominal width at slow_cold is 2.64 MHz.
 - **Attempt 2** took back the gain without more current by splitting the 18 output units equally between the
   sections (6 and 3 in each, against 8 and 4 in biquad_lo and 4 and 2 in biquad_hi), with the well estimates on Y1
   and Y2 moved by 0.675 fF a unit. The chain gain at typical is -1.78 dB
   (`signoff sim signoff/smidge.toml chain --corner typical -j 2 --out build/a2_chain`). Slow_cold sample 17 still
-  reads 2.21 dB, sf_cold sample 17 loses its lower maximum (2.03 dB over the band), and typical sample 3 now lands
+  reads 2.21 dB, sf_cold sample 17 loses a passband maximum (2.03 dB over the band), and typical sample 3 now lands
   in the collapsed transconductor at every code its search tries. Since it turns a met typical row into a miss, it
   is not kept.
 - **Attempt 3** tried three changes to attempt 2 on slow_cold samples 6 and 17 alone. Each was refitted by the fit

@@ -8,7 +8,7 @@ BENCH ?= chain
 CORNER ?= typical
 JOBS ?= 2
 
-.PHONY: all test bench signoff fit review r1 r2 r3 r4 r5 r6 r7 r9 crossings plots clean
+.PHONY: all test bench signoff fit review r1 r2 r3 r4 r5 r6 r7 r9 crossings mismatch plots clean
 
 all: test signoff
 
@@ -34,8 +34,12 @@ review: r1 r2 r4 r5 r6 r7
 r1:
 	signoff sim $(CONFIG) diff_ac --corner typical
 
-r2 r3:
+r2:
 	signoff sim $(CONFIG) biquad_ac --corner typical
+
+# b and c of each section moved by 1 %, at the typical trim code
+r3:
+	signoff sim $(CONFIG) ratio --corner typical -j 2 --out build/r3
 
 r4:
 	signoff sim $(CONFIG) poles --corner typical
@@ -61,6 +65,14 @@ CROSSING_BENCHES := bias_trim rail_op rail_step startup gm_op diff_ac biquad_ac 
 
 crossings:
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# 200 mismatch samples of the response at typical, with the five largest ripples last
+mismatch:
+	signoff sim $(CONFIG) response --corner typical --samples 200 -j $(JOBS) --out build/mismatch; \
+	status=$$?; \
+	echo "largest ripple samples (dB):"; \
+	grep '^ripple_mismatch,' build/mismatch/spec/values.csv | sort -t, -k3 -g | tail -n 5; \
+	exit $$status
 
 # datasheet plots, written by doc/plots.py from fresh response runs
 plots:

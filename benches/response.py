@@ -3,11 +3,16 @@
 from smidge import bench, measure
 from smidge.reference import CENTRE_HZ
 
+# the chain peaks near 0 dB, so a peak this far down is a filter that is not running
+DEAD_DB = -10
+
 
 def response(corner):
     code = bench.search(corner)
     freq, h = bench.ac_response(corner, code, corner.temp, corner.vdd)
     gain = measure.db(h)
+    if max(gain) < DEAD_DB:
+        raise ValueError(f"the response peaks at {max(gain):.1f} dB, so the filter is not running")
 
     # judge the passband scaled to the measured centre
     centre = measure.centre(freq, gain)

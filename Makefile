@@ -61,7 +61,7 @@ r9:
 
 # each block's shortest bench, with the filter's centre, noise and two tones, at the crossings
 CROSSINGS := slow_hot,fast_cold_low,ss_passives_low,ff_passives_high
-CROSSING_BENCHES := bias_trim rail_op rail_step startup gm_op diff_ac biquad_ac out_op stability centre response chain noise twotone
+CROSSING_BENCHES := bias_trim rail_op rail_step startup gm_op diff_ac biquad_ac out_op out_ac stability centre response chain noise twotone
 
 crossings:
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings

@@ -462,3 +462,18 @@ typical (schematic, 2026-12-24):
 A 1 % error in b moves the ripple by up to 0.14 dB and the untrimmed centre by up to 0.4 %, where the review
 computed 4.2 % of f0 for a pole far below 3 f0. Every case keeps two passband maxima, and the bench exits non-zero
 if a case loses one.
+
+## Crossings
+
+- **The rail bench drove VL from outside.** At the crossings (`make crossings`, see the crossings record), the
+  rail rows missed after the load fell: a residual of 65 % at ff_passives_high and a damping of 0.41 at
+  fast_cold_low. The bench dropped the load by a fixed 400 uA, while the core draws only 396 uA at
+  ff_passives_high and 423 uA at fast_cold_low, so the step fed VL with current, the follower's gate fell to 0.28
+  V and cut it off, and VL drifted upward for the rest of the window. No chip load can do that. The load steps are
+  now 1.4 and 0.2 times the core current measured after power-up, which are the old 700 and 100 uA at typical,
+  and both rows hold at the four crossings (largest residual 1.2e-3 %, largest damping 0.198) in `signoff sim
+  benches/crossings.toml rail_step --corner slow_hot,fast_cold_low,ss_passives_low,ff_passives_high`.
+- **A dead filter gave shape figures.** With the transconductor's bias dead, the response bench still found two
+  maxima in a response peaking near -30 dB and printed a ripple for it. The bench now refuses any response that
+  peaks more than 10 dB under the chain's design gain, so such a sample fails the mismatch rows instead of
+  passing them.

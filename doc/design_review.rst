@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work began, and a second reading of the plan found four more cases. The
 tables below keep each failing case, its severity, the fix or the reason for none, and the run that covers it here.
 Every run named is a ``signoff sim signoff/smidge.toml BENCH --corner CORNER`` run on the schematic, started by the
-``make`` target given. The figures of the first two tables are those of the first cut, of 2026-12-23, and the third
-table's are those of the second cut, of 2026-12-24.
+``make`` target given. The figures of the first two tables are those of the first cut, of 2026-12-23, except the
+R3, R8 and R9 runs, and the third table's are those of the second cut, of 2026-12-24. Where a run covers the five
+corners, it is the ``signoff run signoff/smidge.toml`` of commit 5f81e76.
 
 First review
 ------------
@@ -38,8 +39,9 @@ First review
      - serious
      - The poles sit near f0 (D1 of biquad_lo at 1.05 f0) to lower the noise, so b is negative and X1 carries
        3.1 times the input. The sensitivity is judged through mismatch.
-     - ``make r2``: X1 over input 3.11 at 2.2233 MHz. ``make r7``: noise shares below. The response bench's 20
-       mismatch samples: worst ripple 1.96 dB at typical. The run with b and c each moved by 1 % was not made.
+     - ``make r2``: X1 over input 3.11 at 2.2233 MHz. ``make r7``: noise shares below. ``make r3`` (ratio bench,
+       typical, code 8 held, on the sections as kept and the transconductor before its repair): b or c of either section moved by 1 % moves the ripple from 0.91 dB to 0.87 to 1.05 dB
+       and the centre by at most 0.4 %, and every case keeps two maxima.
    * - R4
      - A crossed c path leaves the common mode with a right-half-plane root.
      - serious
@@ -71,14 +73,17 @@ First review
      - Trim and bias move the core current at the slow-hot and fast-cold crossings.
      - moderate
      - The rail's well shift no longer follows the trim.
-     - The crossings of the whole filter have not been run. Listed as pending.
+     - ``make crossings``: noise and twotone at slow_hot, fast_cold_low and both passives crossings. Dynamic range
+       45.6 dB at slow_hot (the lowest) to 46.7 dB, IM3 -29.3 to -30.9 dBc, transconductor -57.5 dBc or better.
+       Every row met at the corners is met there (the crossings record).
    * - R9
      - Binary current steps of 5.4 % at the low codes.
      - moderate
      - The trim law is (31 + code) / (46 - code), with current steps of 5.3 to 5.6 %. The centre follows the
        current with an exponent near 0.75, not 1, so the centre moves 3.9 to 4.1 % a step.
-     - bias_trim block bench at five corners. The code-by-code centre run at the fast corner and 70 C was not
-       made.
+     - ``make r9`` (steps bench, fast_hot): codes 0 to 3 give 2.735, 2.840, 2.949 and 3.062 MHz, 3.83 to 3.85 % a
+       step, and the largest step over all codes is 4.06 %. A row of the project's own holds every step under
+       4.2 % at the five corners (3.88 to 4.06 %).
    * - R10
      - Nothing set the passband gain.
      - moderate
@@ -165,8 +170,12 @@ sf_cold and fs_hot.
      - The stability row passes slow rings, runs at code 8 with a 5 ns step, and has no damping figure or rail
        rows.
      - serious
-     - Not yet addressed.
-     - None yet. The stability bench still runs at code 8: 1.5e-5 % at most at the five corners.
+     - The stability bench runs at the trimmed code with a 0.2 ns step, kicks each Z node for 1 ns, and judges the
+       ring above 10 MHz by its damping. The rail bench has damping and residual rows, and the start-up bench two
+       brown-outs, to 0.9 and 0.3 V.
+     - stability, rail_step and startup at the five corners: damping 0.211 to 0.216 (row 0.35), rail residual
+       8.8e-5 to 6.3e-4 % and rail damping 0.101 to 0.199, restart after the brown-outs 4.4 to 5.5 us. The same at
+       the four crossings. Not yet run on the extracted biquad_hi.
    * - D5
      - The bulk-driven wells have no junction to the substrate and the inner nets no wire load, and single MIMs
        differ from the drawn unit arrays.
@@ -178,23 +187,29 @@ sf_cold and fs_hot.
    * - D6
      - The mismatch ripple is 1.96 of 2.0 dB at typical, and samples fail at the slow and fast corners.
      - serious
-     - The fit aims at a 0.9 dB ripple, which centres the spread. No ratio reference below 3 units and the
-       200-sample target are not done yet.
-     - response, 20 samples: worst 1.85 dB at typical. At slow_cold 2 of 20 samples have a single maximum and the
-       others reach 2.54 dB. The other corners' samples were not run.
+     - The fit aims at a 0.9 dB ripple. Every ratio of the sections, and every block current of the other blocks,
+       is referenced to 3 units or more, with the one-unit VGP replica, the start-up sense diode and two 1:1
+       mirrors kept with their reasons. A dead state of the transconductor's bias, which some samples found, has
+       a start-up. Three attempts at slow_cold are recorded.
+     - response, 20 samples, at the five corners: worst 1.66 dB at typical, 2.36 dB at slow_cold (4 samples over,
+       pending), 1.09, 1.57 and 1.86 dB at fast_hot, sf_cold and fs_hot. ``make mismatch``: 200 samples at
+       typical, worst 1.763 dB.
    * - D7
      - The two-tone drive comes from the transconductor's short-circuit current, and no test catches a factor of
-       2 in the drive or the noise signal.
+       2 in the drive or the noise signal. The transconductor alone reaches -39.7 dBc at fast_hot.
      - serious
-     - The drive comes from the current sensed entering biquad_lo, the transconductor's own IM3 is printed, and
-       tests on a synthetic filter in real ngspice check the drive, the noise signal and the share parser.
-     - twotone at the five corners: 97.1 and 98.0 uS delivered at typical, transconductor IM3 -43.7 dBc at
-       fast_hot and -48.8 at fs_hot, under its -50 dBc budget. ``make test``.
+     - The drive comes from the current sensed entering biquad_lo, and tests on a synthetic filter check the
+       drive, the noise signal and the share parser. The transconductor's pairs get their headroom back at the fast
+       and hot corners, and the out stage's own IM3 is sensed and printed. Both have rows of the project's own.
+     - twotone at the five corners: transconductor -56.1 to -61.2 dBc, out stage -76.2 to -87.1 dBc (rows
+       -50 dBc). ``make test``.
    * - D8
      - The output stage's booster reaches 1.42 V at slow_cold and its input impedance 1.2 kOhm.
      - moderate
-     - Not yet addressed.
-     - None yet.
+     - The common gate is a native nfet_03v3_nvt, so the booster sits at 0.50 to 0.71 V. out_op and out_ac take
+       their rail levels from the real bias and rail blocks.
+     - out_op and out_ac at the five corners: booster headroom 683 to 1195 mV (row 100 mV), input impedance 98
+       to 123 Ohm (row 300 Ohm). The same at the four crossings.
    * - D9
      - Three res_high_po are outside the kit's characterised widths.
      - moderate
@@ -204,11 +219,12 @@ sf_cold and fs_hot.
    * - D10
      - 667 uA at 1.8 V is over 1.2 mW, and the power deck runs at code 8.
      - moderate
-     - The supply current is 634 uA at typical, where code 8 is also the code picked. The deck still runs at code
-       8.
-     - power at typical: 1.141 mW.
+     - The power bench picks the trimmed code like the other command benches. A row of the project's own holds
+       the supply current at 640 uA.
+     - power at typical: 634.1 uA and 1.141 mW at code 8, the code typical picks.
    * - D11
      - The ripple over the fixed 2.16 to 4.16 MHz band is not printed.
      - minor
-     - Not yet addressed.
-     - None yet.
+     - The response bench prints it beside the scaled one, as a stretch row.
+     - response at the five corners: 0.96 to 1.46 dB (fast_hot). At the crossings it reaches 1.64 dB at
+       slow_hot.

@@ -21,41 +21,49 @@ are hand-written SPICE subcircuits under `design/`, one block a file. The datash
 ## Results
 
 All figures come from the schematic, with the estimated well, MIM plate and wire loads of both sections (no block is
-drawn yet). They come from `signoff sim signoff/smidge.toml BENCH --corner CORNER` runs of 2026-12-24 on the design
-as committed, which `make bench BENCH=BENCH CORNER=CORNER` repeats. Each command bench picks its trim code at 27 C
-and 1.8 V and then measures at the corner's supply and temperature. The locked corners are typical (tt, 1.8 V,
-27 C), slow_cold (ss, 1.62 V, 0 C, res and cap high) and fast_hot (ff, 1.98 V, 70 C, res and cap low). The project
-adds sf_cold (sf, 1.62 V, 0 C) and fs_hot (fs, 1.98 V, 70 C), with res and cap typical, where VGP and the centre
-are tightest.
+drawn yet). They come from `signoff run signoff/smidge.toml` of 2026-12-24 on commit 5f81e76, and
+`make bench BENCH=BENCH CORNER=CORNER` repeats any one of them. Each command bench picks its trim code at 27 C and
+1.8 V and then measures at the corner's supply and temperature. The locked corners are typical (tt, 1.8 V, 27 C),
+slow_cold (ss, 1.62 V, 0 C, res and cap high) and fast_hot (ff, 1.98 V, 70 C, res and cap low). The project adds
+sf_cold (sf, 1.62 V, 0 C) and fs_hot (fs, 1.98 V, 70 C), with res and cap typical, where VGP and the centre are
+tightest.
 
 | row | bench | limit | typical | slow_cold | fast_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| centre frequency, trimmed, 0 and 70 C, 1.62 and 1.98 V (MHz) | centre | 2.82 to 3.18 | 2.970 to 3.048 | 2.999 to 3.094 | 3.044 to 3.095 | 2.924 to 3.039 | 2.951 to 2.980 |
+| centre frequency, trimmed, 0 and 70 C, 1.62 and 1.98 V (MHz) | centre | 2.82 to 3.18 | 2.964 to 3.047 | 2.992 to 3.094 | 3.027 to 3.091 | 2.915 to 3.037 | 2.941 to 2.978 |
 | trim code | centre | 0 to 15 | 8 | 13 | 3 | 6 | 9 |
-| centre frequency, untrimmed, code 8 (MHz) | centre | stretch | 3.001 | 2.550 | 3.697 | 3.249 | 2.858 |
-| ripple between the outer maxima (dB) | response | 1.5 | 0.91 | 1.19 | 0.39 | 0.82 | 1.03 |
-| ripple over the whole passband (dB) | response | 1.5 | 0.94 | 1.19 | 1.14 | 1.13 | 1.11 |
-| -3 dB width (MHz) | response | 2.2 to 2.7 | 2.48 | 2.55 | 2.53 | 2.48 | 2.43 |
-| ripple, worst of 20 mismatch samples (dB) | response | 2 | 1.85 | see below | not run | not run | not run |
-| attenuation at 9 MHz (dB) | response | 20 | 24.3 | 24.2 | 22.9 | 23.9 | 24.9 |
-| IM3, two 5 uA tones (dBc) | twotone | -40 | -29.9 | -31.9 | -28.8 | -29.9 | -29.1 |
-| IM3 of the transconductor alone (dBc) | twotone | printed | -57.7 | -59.7 | -43.7 | -58.0 | -48.8 |
-| dynamic range, 10 uA tone (dB) | noise | 52 | 46.2 | 46.0 | 46.2 | 46.7 | 45.5 |
-| supply power (mW) | power | 1.2 | 1.141 | not judged | not judged | not judged | not judged |
-| mixer to load gain at 3 MHz, also at mixer common mode 0.3 and 1.5 V (dB) | chain | -2.5 to 0.5 (typical), -4 to 2 | -1.26 | -0.77 | -2.30 | -1.55 | -1.14 |
-| start-up settling (us) | startup | 20 | 5.0 | 6.9 | 3.3 | 6.6 | 4.1 |
-| ringing left after 10 us (%) | stability | 1 | 2.3e-6 | 1.5e-5 | 7.1e-7 | 5.9e-6 | 2.6e-6 |
-| VGP at the code picked, at the corner's temperature (mV) | chain_op | 50 (budget) | 243 | 211 | 318 | 56 | 467 |
-| well shift (V) | chain_op | 0.25 to 0.35 (budget) | 0.276 | 0.278 | 0.275 | 0.259 | 0.294 |
+| largest centre step between codes (%) | steps | 4.2 | 3.99 | 3.94 | 4.06 | 3.88 | 4.04 |
+| centre frequency, untrimmed, code 8 (MHz) | centre | stretch | 2.999 | 2.550 | 3.684 | 3.245 | 2.849 |
+| ripple between the outer maxima (dB) | response | 1.5 | 0.95 | 1.19 | 0.59 | 0.85 | 1.00 |
+| ripple over the whole passband (dB) | response | 1.5 | 0.97 | 1.19 | 1.24 | 1.14 | 1.00 |
+| ripple over 2.16 to 4.16 MHz (dB) | response | stretch 1.5 | 0.96 | 1.40 | 1.46 | 1.13 | 1.16 |
+| -3 dB width (MHz) | response | 2.2 to 2.7 | 2.48 | 2.55 | 2.50 | 2.48 | 2.44 |
+| ripple, worst of 20 mismatch samples (dB) | response | 2 | 1.66 | 2.36 | 1.09 | 1.57 | 1.86 |
+| attenuation at 9 MHz (dB) | response | 20 | 24.4 | 24.2 | 23.2 | 23.9 | 24.9 |
+| IM3, two 5 uA tones (dBc) | twotone | -40 | -29.9 | -32.0 | -29.7 | -29.9 | -29.6 |
+| IM3 of the transconductor (dBc) | twotone | -50 | -60.0 | -61.2 | -56.1 | -59.4 | -60.9 |
+| IM3 of the out stage (dBc) | twotone | -50 | -81.0 | -76.2 | -87.1 | -83.1 | -79.9 |
+| dynamic range, 10 uA tone (dB) | noise | 52 | 46.2 | 46.0 | 46.3 | 46.7 | 45.5 |
+| supply power at the trimmed code (mW) | power | 1.2 | 1.141 | not judged | not judged | not judged | not judged |
+| supply current at the trimmed code (uA) | power | 640 | 634.1 | not judged | not judged | not judged | not judged |
+| mixer to load gain at 3 MHz, also at mixer common mode 0.3 and 1.5 V (dB) | chain | -2.5 to 0.5 (typical), -4 to 2 | -1.24 | -0.74 | -2.09 | -1.53 | -1.03 |
+| start-up settling (us) | startup | 20 | 5.05 | 6.95 | 3.28 | 6.56 | 4.09 |
+| settling after brown-outs to 0.9 and 0.3 V (us) | startup | 20 | 4.81 | 5.48 | 4.36 | 4.71 | 5.20 |
+| ringing left after 10 us (%) | stability | 1 | 2.7e-6 | 8.3e-6 | 2.6e-6 | 3.6e-6 | 1.3e-6 |
+| damping of the rings above 10 MHz, steps and Z kicks | stability | 0.35 | 0.216 | 0.214 | 0.211 | 0.216 | 0.214 |
+| rail residual after 10 us (%) | rail_step | 1 | 2.8e-4 | 6.3e-4 | 8.8e-5 | 3.1e-4 | 2.9e-4 |
+| rail damping, VL and VGP | rail_step | 0.35 | 0.151 | 0.101 | 0.199 | 0.103 | 0.169 |
+| out stage booster headroom, code 8 (mV) | out_op | 100 | 941 | 683 | 1195 | 852 | 1027 |
+| out stage input impedance at 3 MHz, code 8 (Ohm) | out_ac | 300 | 108 | 123 | 106 | 98 | 122 |
 | model centre against transistors | model | 3 % | not built | not built | not built | not built | not built |
 
-IM3 and dynamic range miss their limits, and the model is not built. Each of them stands in `signoff/pending` with
-its reason. The failure notes (`doc/failures.md`) record the attempts at IM3 and dynamic range, and the design kept
-is the one with the highest DR + 0.23 |IM3| that meets every other row at typical. The mismatch row is judged at
-typical, where it is met. The same 20 samples at slow_cold (`make bench BENCH=response CORNER=slow_cold`) leave 2
-samples with a single passband maximum and up to 2.54 dB of ripple in the others, and the other corners' samples
-have not been run. The power, stability and chain_op decks run at code 8, which is the code typical picks, and
-chain_op also prints VGP at every code.
+IM3, dynamic range and the mismatch row at slow_cold miss their limits, and the model is not built. Each of them
+stands in `signoff/pending` with its reason. The failure notes (`doc/failures.md`) record the attempts at each.
+The locked mismatch row is judged at typical, and a row of the project's own holds the same 20 samples at the
+other four corners. At slow_cold 4 of the 20 samples exceed 2.0 dB. Outside CI, `make mismatch` ran 200 samples at
+typical on commit 3972e49, whose circuits are the same, and every one met the row (worst 1.763 dB). `make crossings` ran every block's
+shortest bench and the filter's benches at the slow-hot, fast-cold and passives crossings, and every row met at
+the corners is met there too (`doc/crossings.md`).
 
 ## Setting up and testing
 
@@ -80,7 +88,11 @@ build/venv/bin/python -m pytest -q tests
 | `make bench BENCH=centre CORNER=slow_cold` | one bench at one corner |
 | `make signoff` | the whole sign-off |
 | `make review` | the design review runs at the typical corner (`r1`, `r2`, `r4` to `r7`) |
+| `make r3` | the response with b and c of each section moved by 1 %, at typical |
+| `make r9` | the centre at every trim code at fast_hot (ff, 70 C), with the largest step |
 | `make fit` | the MIM sides of both sections fitted at typical and code 8 to a Chebyshev 0.1 dB flatter than the reference, which centres the mismatch and slow corner spread |
+| `make mismatch` | 200 mismatch samples of the response at typical, with the five largest ripples |
+| `make crossings` | each block's shortest bench and the filter's main benches at the slow-hot, fast-cold low-supply and passives-against-transistors crossings (`benches/crossings.toml`) |
 | `make plots` | fresh response runs at the three corners and the datasheet plot |
 
 ## Layout of the repository

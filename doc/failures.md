@@ -295,7 +295,7 @@ The figures are from the schematic, with `signoff sim signoff/smidge.toml BENCH 
 typical,slow_cold,fast_hot,sf_cold,fs_hot` for BENCH stability, rail_step and startup on the design as committed.
 The start-up rows come from the run after the second dip and the transconductor's start-up were added.
 biquad_lo's ring sets the worst damping at every corner, and the worst rail ring comes after the load falls from
-500 to 100 uA. You can see each event's figure in the bench's output (`damping_kick_lo_p`, `damping_vgp3` and so on).
+its nominal value to 0.2 times the core current. You can see each event's figure in the bench's output (`damping_kick_lo_p`, `damping_vgp3` and so on).
 
 The figure follows the loop. With biquad_lo's X1 shunt cut from four MIM units to one (0.2 pF) on a copy of the
 netlist, the typical run read 0.350 for biquad_lo's ring and 0.110 for biquad_hi's, while the residual stayed at
@@ -334,8 +334,8 @@ both sections does not.
 The collapse also steers the trim search. Slow_cold sample 3 collapses at codes 7, 3 and 6 at 27 C, picks code 6
 where code 13 is right, and reads 2.12 dB off trim. Typical sample 3 collapses at codes 8, 9 and 11 and passes only
 because its search ends on code 7. The same state was found in attempts 1 and 2 below, where it hit other samples
-(typical sample 3 in attempt 2). The transconductor needs a start-up for that loop before the mismatch rows can be
-judged at any corner.
+(typical sample 3 in attempt 2). A start-up for that loop was then added to the transconductor (see the
+transconductor entries above), and every sample at every corner now gives a value.
 
 ### Section mismatch
 
@@ -408,10 +408,12 @@ with the same command as above after `make fit`.
   attempt 1's offset puts the chain near -2.6 dB (not run). None reaches 2.0 dB on sample 17 within the current,
   width and gain rows, so none was run at every corner.
 
-The committed design is kept. Slow_cold misses the row on its own samples 6 and 17 (2.01 and 2.54 dB), and
-slow_cold and sf_cold also miss it through the transconductor's collapse. Closing slow_cold in the sections needs
-larger bulk-driven pfets, together with the rail's replica, or a resynthesis with the poles further above f0, which
-lowers the Q sensitivity to every ratio (the design review's R3).
+The sections are kept as they were. With the transconductor's start-up added, `signoff run signoff/smidge.toml`
+on commit 5f81e76 gives every sample a value at every corner, and the worst of 20 samples reads 1.66 dB at typical,
+2.36 dB at slow_cold (samples 17, 12, 11 and 14 over 2.0 dB), 1.09 dB at fast_hot, 1.57 dB at sf_cold and
+1.86 dB at fs_hot. Slow_cold stays in `signoff/pending`. Closing it in the sections needs larger bulk-driven pfets,
+together with the rail's replica, or a resynthesis with the poles further above f0, which lowers the Q sensitivity
+to every ratio (the design review's R3).
 
 ### Ratio references
 
@@ -429,13 +431,17 @@ diode of 3 units or more, and `tests/test_ratio_rule.py` checks it on the sectio
 
 ### 200 samples at typical
 
-`make mismatch` runs `signoff sim signoff/smidge.toml response --corner typical --samples 200 -j 2 --out
-build/mismatch` and lists the five largest ripples. On the committed design (2026-12-24, schematic, 27 minutes at
-`-j 2`) all 200 samples gave a value, the worst reads 3.00 dB (sample 129), and 3 samples exceed 2.0 dB (129 at
-3.00, 105 at 2.12 and 148 at 2.06 dB), so the row misses. Four samples (61, 105, 129 and 135) were measured with the
-transconductor collapsed, with the peak gain at -23 to -32 dB. The response bench still finds two maxima in that
-dead response, so it prints a ripple for them (1.94, 2.12, 3.00 and 1.86 dB). Of the 196 live samples the worst is
-sample 148 at 2.06 dB, the only one over 2.0 dB.
+`make mismatch` runs `signoff sim signoff/smidge.toml response --corner typical --samples 200 --out
+build/mismatch` and lists the five largest ripples. On the design before the transconductor's start-up
+(2026-12-24, schematic, 27 minutes at `-j 2`) all 200 samples gave a value, the worst read 3.00 dB (sample 129),
+and 3 samples exceeded 2.0 dB (129 at 3.00, 105 at 2.12 and 148 at 2.06 dB), so the row missed. Four samples (61,
+105, 129 and 135) were measured with the transconductor collapsed, with the peak gain at -23 to -32 dB, and the
+response bench still found two maxima in those dead responses.
+
+With the mended transconductor and its start-up (commit 3972e49, `make mismatch JOBS=4`, schematic, 20 minutes)
+all 200 samples give a value and meet the row. The worst is 1.763 dB (sample 179), followed by 1.737 (108), 1.694
+(162), 1.692 (195) and 1.669 dB (60). The nominal typical ripple on that commit is 0.947 dB, and the trim codes
+picked run from 5 to 12.
 
 ### b and c moved by 1 %
 

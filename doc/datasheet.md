@@ -7,7 +7,7 @@ mirror delivers it into a 10 kOhm load per side, so the passband gain from mixer
 its centre with a static 4-bit trim code.
 
 Every figure here comes from the schematic, with estimated well, MIM plate and wire loads in both sections, in
-`signoff sim signoff/smidge.toml BENCH --corner CORNER` runs of 2026-12-24, unless a block bench is named. No block
+the `signoff run signoff/smidge.toml` of 2026-12-24 on commit 5f81e76, unless a block bench is named. No block
 is drawn yet.
 
 ## Pins
@@ -30,18 +30,19 @@ cancellation of the second differentiator's pole and the parasitic poles of the 
 
 | figure | typical | slow_cold | fast_hot | sf_cold | fs_hot | limit |
 |---|---|---|---|---|---|---|
-| centre, trimmed (MHz) | 2.970 to 3.048 | 2.999 to 3.094 | 3.044 to 3.095 | 2.924 to 3.039 | 2.951 to 2.980 | 2.82 to 3.18 |
-| ripple between the outer maxima (dB) | 0.91 | 1.19 | 0.39 | 0.82 | 1.03 | 1.5 |
-| ripple over the passband (dB) | 0.94 | 1.19 | 1.14 | 1.13 | 1.11 | 1.5 |
-| -3 dB width (MHz) | 2.48 | 2.55 | 2.53 | 2.48 | 2.43 | 2.2 to 2.7 |
-| attenuation at 9 MHz (dB) | 24.3 | 24.2 | 22.9 | 23.9 | 24.9 | 20 |
-| gain at 3 MHz (dB) | -1.26 | -0.77 | -2.30 | -1.55 | -1.14 | -4 to 2 |
-| IM3, two 5 uA tones at 2.8 and 3.2 MHz (dBc) | -29.9 | -31.9 | -28.8 | -29.9 | -29.1 | -40 |
-| dynamic range, 10 uA tone, 2.16 to 4.16 MHz (dB) | 46.2 | 46.0 | 46.2 | 46.7 | 45.5 | 52 |
-| start-up (us) | 5.0 | 6.9 | 3.3 | 6.6 | 4.1 | 20 |
+| centre, trimmed (MHz) | 2.964 to 3.047 | 2.992 to 3.094 | 3.027 to 3.091 | 2.915 to 3.037 | 2.941 to 2.978 | 2.82 to 3.18 |
+| ripple between the outer maxima (dB) | 0.95 | 1.19 | 0.59 | 0.85 | 1.00 | 1.5 |
+| ripple over the passband (dB) | 0.97 | 1.19 | 1.24 | 1.14 | 1.00 | 1.5 |
+| ripple, worst of 20 mismatch samples (dB) | 1.66 | 2.36 | 1.09 | 1.57 | 1.86 | 2.0 |
+| -3 dB width (MHz) | 2.48 | 2.55 | 2.50 | 2.48 | 2.44 | 2.2 to 2.7 |
+| attenuation at 9 MHz (dB) | 24.4 | 24.2 | 23.2 | 23.9 | 24.9 | 20 |
+| gain at 3 MHz (dB) | -1.24 | -0.74 | -2.09 | -1.53 | -1.03 | -4 to 2 |
+| IM3, two 5 uA tones at 2.8 and 3.2 MHz (dBc) | -29.9 | -32.0 | -29.7 | -29.9 | -29.6 | -40 |
+| dynamic range, 10 uA tone, 2.16 to 4.16 MHz (dB) | 46.2 | 46.0 | 46.3 | 46.7 | 45.5 | 52 |
+| start-up (us) | 5.1 | 6.9 | 3.3 | 6.6 | 4.1 | 20 |
 
-The centre range covers 0 and 70 C at 1.62 and 1.98 V with the code picked at 27 C and 1.8 V. IM3 and dynamic range
-miss their limits, as the design review explains.
+The centre range covers 0 and 70 C at 1.62 and 1.98 V with the code picked at 27 C and 1.8 V. IM3, dynamic range
+and the mismatch ripple at slow_cold miss their limits, as the failure notes explain.
 
 ## Trim
 
@@ -61,10 +62,10 @@ block bench measured these figures.
 
 | figure | value |
 |---|---|
-| supply power, typical, 1.8 V, 27 C, code 8 | 1.141 mW |
+| supply power, typical, 1.8 V, 27 C, code 8 (the code typical picks) | 1.141 mW, 634.1 uA |
 | bias and rail | 26 uA (rail_op block bench) |
 | transconductor | 36 uA (gm_op block bench) |
-| output stage | 78 uA (out_op block bench) |
+| output stage | 79 uA (out_op block bench) |
 | two biquads | about 490 uA |
 
 ## Changes from the 65 nm design

@@ -8,7 +8,7 @@ BENCH ?= chain
 CORNER ?= typical
 JOBS ?= 2
 
-.PHONY: all test bench signoff fit review r1 r2 r3 r4 r5 r6 r7 r9 crossings mismatch plots clean
+.PHONY: all test bench signoff layout fit review r1 r2 r3 r4 r5 r6 r7 r9 crossings mismatch plots clean
 
 all: test signoff
 
@@ -23,6 +23,15 @@ bench:
 # the whole sign-off
 signoff:
 	signoff run $(CONFIG)
+
+# biquad_hi drawn by its Magic script into build/gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	rm -f build/gds/biquad_hi.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/biquad_hi.tcl </dev/null
+	test -s build/gds/biquad_hi.gds
 
 # MIM sides of both sections fitted to the reference at typical and code 8
 fit:

@@ -35,21 +35,6 @@ XOW2 vl vss vgp y2 out bdpair n=2
 XZ vl vss vgp z z bdpair n=4
 XZO vl vss vgp z in bdpair n=8
 
-* estimated loads
-* n-well to substrate at 0.7 V reverse bias, 0.062 fF/um2 and 0.47 fF/um, each well 7.0 um wide and 0.5 um a unit long
-Cwell_x1 in vss 11.0f
-Cwell_y1 y1 vss 26.8f
-Cwell_x2 x2 vss 11.0f
-Cwell_y2 y2 vss 17.2f
-Cwell_z z vss 17.2f
-* MIM bottom plates, metal 3 to substrate
-Cplate_x1 in vss 20.7f
-Cplate_x2 x2 vss 6.2f
-* routing, about 150 um of metal 2 a net
-Cwire_y1 y1 vss 15f
-Cwire_x2 x2 vss 15f
-Cwire_y2 y2 vss 15f
-Cwire_z z vss 15f
 .ends biquad_hi_half
 
 .subckt biquad_hi vl vss vgp inp inn outp outn

@@ -63,6 +63,7 @@ proc strap {layer x y1 y2 width via size} {
 
 # rows of the transistor block
 set pitch 3.0
+set pfet_pitch 1.1
 set first 8.0
 set nfet_y 0.0
 set pfet_y 12.5
@@ -96,52 +97,64 @@ set mim_track {vss 0 in 1 y1 2 x2 3 y2 4}
 set riser_x {vss 1.5 in 2.5 y1 3.5 x2 4.5 y2 5.5}
 
 proc half {sign suffix} {
-    global mirror pitch first nfet_y pfet_y track_y groups
+    global mirror pitch pfet_pitch first nfet_y pfet_y track_y groups
     global mim_rows mim_cell mim_top mim_bottom mim_x mim_base mim_pitch mim_row_y mim_channel_y
     global mim_track riser_x
     set mirror $sign
-    set x $first
 
-    # wells, taps and unit columns
+    # pfet wells, each with its taps, fingers at the dense pitch
+    set x $first
     foreach {node units} $groups {
-        set tap [expr {$x + $pitch / 2.0}]
-        set well_start [expr {$tap - 0.6}]
+        set tap [expr {$x + 0.6}]
         rect nsubdiff [expr {$tap - 0.25}] 9.2 [expr {$tap + 0.25}] 15.5
         rect nsubdiffcont [expr {$tap - 0.085}] 9.4 [expr {$tap + 0.085}] 15.3
-        rect locali [expr {$tap - 0.17}] 9.2 [expr {$tap + 0.17}] 15.5
+        rect locali [expr {$tap - 0.17}] 9.2 [expr {$tap + 0.17}] 17.1
         rect viali [expr {$tap - 0.085}] 9.4 [expr {$tap + 0.085}] 15.3
         rect metal1 [expr {$tap - 0.2}] 9.2 [expr {$tap + 0.2}] 15.5
         strap metal1 $tap 9.2 [dict get $track_y $node] 0.4 via1 0.26
-        set x [expr {$x + $pitch}]
+        set c [expr {$x + 1.6}]
         foreach unit $units {
             lassign $unit name input output fingers
             for {set finger 0} {$finger < $fingers} {incr finger} {
-                set c [expr {$x + $pitch / 2.0}]
                 place pfet_unit ${name}_p${finger}_$suffix $c $pfet_y
-                place nfet_unit ${name}_n${finger}_$suffix $c $nfet_y
 
-                # pfet source to VL, drain down to the output track
+                # source to VL, drain down to the output track
                 via via1 [expr {$c - 0.255}] [expr {$pfet_y - 0.3}] 0.26
                 strap metal1 [expr {$c + 0.255}] [expr {$pfet_y - 3.48}] [dict get $track_y $output] 0.23 via1 0.26
-
-                # nfet source to the ring, gate and drain up to their tracks
-                rect metal1 [expr {$c - 1.26}] -1.6 [expr {$c - 1.03}] [expr {$nfet_y - 0.405}]
-                strap metal1 [expr {$c - 0.485}] [expr {$nfet_y + 0.37}] [dict get $track_y $input] 0.23 via1 0.26
-                rect metal1 [expr {$c + 1.03}] [expr {$nfet_y - 0.405}] [expr {$c + 1.5}] [expr {$nfet_y + 0.095}]
-                strap metal1 [expr {$c + 1.385}] [expr {$nfet_y - 0.405}] [dict get $track_y $output] 0.23 via1 0.26
-                set x [expr {$x + $pitch}]
+                set c [expr {$c + $pfet_pitch}]
             }
         }
 
         # tap strip above the gate bar keeps every pfet within reach of a tap
-        set well_end [expr {$x - $pitch / 2.0 + 0.7}]
-        rect locali [expr {$tap - 0.17}] 15.5 [expr {$tap + 0.17}] 17.1
+        set well_end [expr {$c - $pfet_pitch + 0.7}]
         rect nsubdiff $tap 16.6 [expr {$well_end - 0.3}] 17.1
         rect nsubdiffcont [expr {$tap + 0.2}] 16.765 [expr {$well_end - 0.5}] 16.935
         rect locali $tap 16.6 [expr {$well_end - 0.3}] 17.1
-        rect nwell $well_start 8.7 $well_end 17.4
+        rect nwell $x 8.7 $well_end 17.4
+        set x [expr {$well_end + 1.4}]
     }
-    set end $x
+    set pfet_end $x
+
+    # nfet row; gate and drain rise on metal3 so that they cross the pfet drains
+    set c [expr {$first + $pitch / 2.0}]
+    foreach {node units} $groups {
+        foreach unit $units {
+            lassign $unit name input output fingers
+            for {set finger 0} {$finger < $fingers} {incr finger} {
+                place nfet_unit ${name}_n${finger}_$suffix $c $nfet_y
+                rect metal1 [expr {$c - 1.26}] -1.6 [expr {$c - 1.03}] [expr {$nfet_y - 0.405}]
+                via via1 [expr {$c - 0.485}] [expr {$nfet_y + 0.37}] 0.26
+                strap metal3 [expr {$c - 0.485}] [expr {$nfet_y + 0.37}] [dict get $track_y $input] 0.3 via2 0.28
+                via via2 [expr {$c - 0.485}] [expr {$nfet_y + 0.37}] 0.28
+                rect metal1 [expr {$c + 1.03}] [expr {$nfet_y - 0.405}] [expr {$c + 1.53}] [expr {$nfet_y + 0.095}]
+                via via1 [expr {$c + 1.3}] [expr {$nfet_y - 0.155}] 0.26
+                strap metal3 [expr {$c + 1.3}] [expr {$nfet_y - 0.155}] [dict get $track_y $output] 0.3 via2 0.28
+                via via2 [expr {$c + 1.3}] [expr {$nfet_y - 0.155}] 0.28
+                set c [expr {$c + $pitch}]
+            }
+        }
+    }
+    set end [expr {max($pfet_end, $c - $pitch / 2.0)}]
 
     # channel tracks
     dict for {node y} $track_y {

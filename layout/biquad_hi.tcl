@@ -64,10 +64,10 @@ proc strap {layer x y1 y2 width via size} {
 # rows of the transistor block
 set pitch 3.0
 set pfet_pitch 1.1
-set first 8.0
+set first 11.0
 set nfet_y 0.0
-set pfet_y 12.5
-set track_y [dict create in 2.6 y1 3.6 x2 4.6 y2 5.6 z 6.6 out 7.6]
+set pfet_y 15.0
+set track_y [dict create in 2.6 y1 4.1 z 5.6 x2 7.1 out 8.6 y2 10.1]
 
 # one well a node that drives pfet bulks, each unit is {name input output fingers}
 set groups {
@@ -89,12 +89,12 @@ set mim_cell {c1 mim_14_67 c2 mim_6_41 cx mim_9_85 d mim_9_85}
 set mim_top {c1 y1 c2 y2 cx in d vss}
 set mim_bottom {c1 in c2 x2 cx vss d vss}
 set mim_x 8.75
-set mim_base 19.5
+set mim_base 21.0
 set mim_pitch 18.0
-set mim_row_y {7.6 29.8 47.0 69.2}
-set mim_channel_y {16.7 56.1}
-set mim_track {vss 0 in 1 y1 2 x2 3 y2 4}
-set riser_x {vss 1.5 in 2.5 y1 3.5 x2 4.5 y2 5.5}
+set mim_row_y {7.6 32.4 49.6 74.4}
+set mim_channel_y {17.0 59.0}
+set mim_track {x2 0 in 1.5 y1 3 vss 4.5 y2 6}
+set riser_x {x2 1.5 in 3.5 y1 5.5 vss 7.5 y2 9.5}
 
 proc half {sign suffix} {
     global mirror pitch pfet_pitch first nfet_y pfet_y track_y groups
@@ -106,12 +106,12 @@ proc half {sign suffix} {
     set x $first
     foreach {node units} $groups {
         set tap [expr {$x + 0.6}]
-        rect nsubdiff [expr {$tap - 0.25}] 9.2 [expr {$tap + 0.25}] 15.5
-        rect nsubdiffcont [expr {$tap - 0.085}] 9.4 [expr {$tap + 0.085}] 15.3
-        rect locali [expr {$tap - 0.17}] 9.2 [expr {$tap + 0.17}] 17.1
-        rect viali [expr {$tap - 0.085}] 9.4 [expr {$tap + 0.085}] 15.3
-        rect metal1 [expr {$tap - 0.2}] 9.2 [expr {$tap + 0.2}] 15.5
-        strap metal1 $tap 9.2 [dict get $track_y $node] 0.4 via1 0.26
+        rect nsubdiff [expr {$tap - 0.25}] [expr {$pfet_y - 3.3}] [expr {$tap + 0.25}] [expr {$pfet_y + 3.0}]
+        rect nsubdiffcont [expr {$tap - 0.085}] [expr {$pfet_y - 3.1}] [expr {$tap + 0.085}] [expr {$pfet_y + 2.8}]
+        rect locali [expr {$tap - 0.17}] [expr {$pfet_y - 3.3}] [expr {$tap + 0.17}] [expr {$pfet_y + 4.6}]
+        rect viali [expr {$tap - 0.085}] [expr {$pfet_y - 3.1}] [expr {$tap + 0.085}] [expr {$pfet_y + 2.8}]
+        rect metal1 [expr {$tap - 0.2}] [expr {$pfet_y - 3.3}] [expr {$tap + 0.2}] [expr {$pfet_y + 3.0}]
+        strap metal1 $tap [expr {$pfet_y - 3.3}] [dict get $track_y $node] 0.4 via1 0.26
         set c [expr {$x + 1.6}]
         foreach unit $units {
             lassign $unit name input output fingers
@@ -127,10 +127,10 @@ proc half {sign suffix} {
 
         # tap strip above the gate bar keeps every pfet within reach of a tap
         set well_end [expr {$c - $pfet_pitch + 0.7}]
-        rect nsubdiff $tap 16.6 [expr {$well_end - 0.3}] 17.1
-        rect nsubdiffcont [expr {$tap + 0.2}] 16.765 [expr {$well_end - 0.5}] 16.935
-        rect locali $tap 16.6 [expr {$well_end - 0.3}] 17.1
-        rect nwell $x 8.7 $well_end 17.4
+        rect nsubdiff $tap [expr {$pfet_y + 4.1}] [expr {$well_end - 0.3}] [expr {$pfet_y + 4.6}]
+        rect nsubdiffcont [expr {$tap + 0.2}] [expr {$pfet_y + 4.265}] [expr {$well_end - 0.5}] [expr {$pfet_y + 4.435}]
+        rect locali $tap [expr {$pfet_y + 4.1}] [expr {$well_end - 0.3}] [expr {$pfet_y + 4.6}]
+        rect nwell $x [expr {$pfet_y - 3.8}] $well_end [expr {$pfet_y + 4.9}]
         set x [expr {$well_end + 1.4}]
     }
     set pfet_end $x
@@ -191,7 +191,7 @@ proc half {sign suffix} {
         set low [expr {$node eq "vss" ? -1.85 : [dict get $track_y $node]}]
         strap metal3 $rx $high $low 0.4 via2 0.28
         foreach y $mim_channel_y {
-            via via2 $rx [expr {$mim_base + $y + [dict get $mim_track $node]}] 0.4
+            via via2 $rx [expr {$mim_base + $y + [dict get $mim_track $node]}] 0.28
         }
     }
     via via1 [dict get $riser_x vss] -1.85 0.26

@@ -483,3 +483,44 @@ if a case loses one.
   maxima in a response peaking near -30 dB and printed a ripple for it. The bench now refuses any response that
   peaks more than 10 dB under the chain's design gain, so such a sample fails the mismatch rows instead of
   passing them.
+
+## Layout of biquad_hi
+
+The section is drawn by `layout/biquad_hi.tcl` (`make layout`) and judged by `signoff/biquad_hi.toml`. The figures
+below are from `signoff sim signoff/biquad_hi.toml biquad_hi_ac` and `signoff sim signoff/smidge.toml` at the
+corner named, on the extracted layout unless the schematic is named.
+
+- **Vias flush with their straps.** The first drawing had 3,584 Magic errors of via.5a and met2.5, because a via
+  painted exactly as wide as its strap leaves no metal past the cut in either direction. Every via now carries
+  pads of both metals 0.1 um past its cut area, and the channel tracks run 0.8 um past the last via.
+- **MIM units too close.** At a pitch of 17.5 um a unit's metal 3 came within 1.17 um of the next unit's capm
+  (capm.11 wants 1.34 um). The pitch is 18 um. When the channels were widened later, the via pads on the tracks
+  came within 1.03 um of a bottom plate, which KLayout refuses (capm.2b_a, 1.2 um) and Magic too (capm.11). The
+  tracks now keep 1.8 um from the plates.
+- **pfets out of reach of a tap.** With a single tap column at one side of each well, the pfets at the far end
+  of the 26-finger Y1 well were more than 15 um from it (LU.3). Each well now also has a tap strip along its top,
+  joined to the column on local interconnect.
+- **Ring contacts too close at the corners.** The side contacts of the substrate ring met the top and bottom
+  contacts at 0.065 um (licon.2). The side contacts stop 0.2 um short of the corners.
+- **A procedure named port.** A Tcl procedure called `port` replaced Magic's own command, and the script failed at
+  its first label. It is called `pin`.
+- **getcell places the bounding box, not the origin.** `getcell NAME` puts the cell's lower-left corner at the
+  box. The script uses `getcell NAME child 0 0`, and `sideways` after it for the mirrored half, which flips each
+  cell about its origin because every cell drawn here is symmetric about its origin in x.
+- **Wells five times larger than estimated.** The first drawing put one pfet over each nfet, at the nfet's 3 um
+  pitch, and the section alone peaked at 3.37 MHz with a Q of 3.13 at typical, against 3.82 MHz and 4.60 on the
+  schematic with its estimates. The pfets now sit at 1.1 um in their wells, the nfet gates and drains rise on
+  metal 3 so that they cross the pfet drains, and the channel tracks and the MIM risers are spaced 1.5 and 2 um
+  apart. The section now peaks at 3.52 MHz with a Q of 3.64.
+- **Magic counts metal 4 over metal 3 inside every MIM.** The kit's MIM covers its whole top plate with metal 4,
+  and Magic's extraction puts capm on a plane of its own, so it adds the metal 4 to metal 3 overlap (84 aF/um2)
+  on top of the device. This is about 4.5 % of each MIM: 100 fF across C1, 21 fF across C2 and 40 fF across the X1
+  shunt. It cannot be drawn away with the kit's cell, so it stays, and the extracted section is slower than any
+  drawing of it could be.
+- **The filter loses its second maximum with the extracted section.** With biquad_hi extracted, the response bench
+  at typical finds one maximum in the passband and stops, after the trim search picked code 10 (2.83 MHz at code
+  8). The chain gain at 3 MHz is -0.02 dB at code 10, against -1.24 dB on the schematic with estimates. Removing the
+  extracted couplings one by one on the section's bench shows where the shift comes from: without any wire
+  capacitance it peaks at 3.91 MHz, with the capacitance to the rails alone at 3.73 MHz, and with all of it at
+  3.52 MHz. The MIMs were not fitted again, so this is open. At slow_cold the section peaks at 2.97 MHz, under the
+  3.16 MHz that the trim can bring to 4.04 MHz, and the row peak_frequency of `signoff/biquad_hi.toml` fails.

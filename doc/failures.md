@@ -519,8 +519,10 @@ corner named, on the extracted layout unless the schematic is named.
   drawing of it could be.
 - **The filter loses its second maximum with the extracted section.** With biquad_hi extracted, the response bench
   at typical finds one maximum in the passband and stops, after the trim search picked code 10 (2.83 MHz at code
-  8). The chain gain at 3 MHz is -0.02 dB at code 10, against -1.24 dB on the schematic with estimates. Removing the
-  extracted couplings one by one on the section's bench shows where the shift comes from: without any wire
-  capacitance it peaks at 3.91 MHz, with the capacitance to the rails alone at 3.73 MHz, and with all of it at
-  3.52 MHz. The MIMs were not fitted again, so this is open. At slow_cold the section peaks at 2.97 MHz, under the
-  3.16 MHz that the trim can bring to 4.04 MHz, and the row peak_frequency of `signoff/biquad_hi.toml` fails.
+  8). The chain gain at 3 MHz is -0.02 dB at code 10, against -1.27 dB at code 8 on the schematic without the
+  estimates (ripple 1.34 dB, width 2.53 MHz there). On the section's bench the schematic without estimates peaks at
+  3.91 MHz, and the extracted section at 3.52 MHz. In ngspice runs by hand of a copy of that deck, the extraction
+  with its capacitance to the rails alone peaks at 3.73 MHz, so the couplings between signal nets, mostly the MIM
+  overlap above, take about half of the shift. The MIMs were not fitted again, so this is open. At slow_cold the
+  section peaks at 2.97 MHz, under the 3.16 MHz from which the trim can bring it to 4.04 MHz, and the row
+  peak_frequency of `signoff/biquad_hi.toml` fails.

@@ -23,7 +23,7 @@ XLN vl 0 vgp ln ln bdpair n=6
 .control
 set num_threads=1
 op
-ac dec 200 300k 30Meg
+ac dec 1000 300k 30Meg
 let hdb = db(i(vmp) - i(vmn))
 
 * peak and its -3 dB edges

@@ -67,7 +67,7 @@ set pfet_pitch 1.1
 set first 11.0
 set nfet_y 0.0
 set pfet_y 15.0
-set track_y [dict create in 2.6 y1 4.1 z 5.6 x2 7.1 out 8.6 y2 10.1]
+set track_y [dict create y1 2.6 y2 4.1 z 5.6 in 7.1 x2 8.6 out 10.1]
 
 # one well a node that drives pfet bulks, each unit is {name input output fingers}
 set groups {
@@ -113,14 +113,35 @@ proc half {sign suffix} {
         rect metal1 [expr {$tap - 0.2}] [expr {$pfet_y - 3.3}] [expr {$tap + 0.2}] [expr {$pfet_y + 3.0}]
         strap metal1 $tap [expr {$pfet_y - 3.3}] [dict get $track_y $node] 0.4 via1 0.26
         set c [expr {$x + 1.6}]
+        set left [expr {[::tcl::mathop::+ {*}[lmap unit $units {lindex $unit 3}]] - 1}]
+        set shared 0
         foreach unit $units {
             lassign $unit name input output fingers
             for {set finger 0} {$finger < $fingers} {incr finger} {
                 place pfet_unit ${name}_p${finger}_$suffix $c $pfet_y
 
-                # source to VL, drain down to the output track
-                via via1 [expr {$c - 0.255}] [expr {$pfet_y - 0.3}] 0.26
-                strap metal1 [expr {$c + 0.255}] [expr {$pfet_y - 3.48}] [dict get $track_y $output] 0.23 via1 0.26
+                # odd fingers are faced drain to drain and source to source with their neighbours, so that no
+                # drain lies beside a VL source; facing sources share one via
+                set face [expr {$finger % 2 == 0 ? 1 : -1}]
+                set drop [expr {$pfet_y - 3.48}]
+                if {$face > 0 && !$shared} {
+                    via via1 [expr {$c - 0.255}] [expr {$pfet_y - 0.3}] 0.26
+                }
+                set shared 0
+                if {$face < 0} {
+                    rect metal1 [expr {$c - $pfet_pitch + 0.14}] [expr {$drop - 0.3}] [expr {$c - 0.14}] $drop
+                    strap metal1 [expr {$c - $pfet_pitch / 2.0}] [expr {$drop - 0.3}] [dict get $track_y $output] 0.23 via1 0.26
+                    if {$left > 0} {
+                        rect metal1 [expr {$c + 0.14}] [expr {$pfet_y - 0.53}] [expr {$c + $pfet_pitch - 0.14}] [expr {$pfet_y - 0.07}]
+                        via via1 [expr {$c + $pfet_pitch / 2.0}] [expr {$pfet_y - 0.3}] 0.26
+                        set shared 1
+                    } else {
+                        via via1 [expr {$c + 0.255}] [expr {$pfet_y - 0.3}] 0.26
+                    }
+                } elseif {$finger == $fingers - 1} {
+                    strap metal1 [expr {$c + 0.255}] $drop [dict get $track_y $output] 0.23 via1 0.26
+                }
+                incr left -1
                 set c [expr {$c + $pfet_pitch}]
             }
         }

@@ -511,18 +511,21 @@ corner named, on the extracted layout unless the schematic is named.
   pitch, and the section alone peaked at 3.37 MHz with a Q of 3.13 at typical, against 3.82 MHz and 4.60 on the
   schematic with its estimates. The pfets now sit at 1.1 um in their wells, the nfet gates and drains rise on
   metal 3 so that they cross the pfet drains, and the channel tracks and the MIM risers are spaced 1.5 and 2 um
-  apart. The section now peaks at 3.52 MHz with a Q of 3.64.
+  apart. Odd pfet fingers are mirrored, so that drains face drains and sources face sources, and the tracks are
+  ordered so that the nets with the most nfet gates lie nearest the nfets. The section now peaks at 3.52 MHz
+  with a Q of 3.65.
 - **Magic counts metal 4 over metal 3 inside every MIM.** The kit's MIM covers its whole top plate with metal 4,
   and Magic's extraction puts capm on a plane of its own, so it adds the metal 4 to metal 3 overlap (84 aF/um2)
   on top of the device. This is about 4.5 % of each MIM: 100 fF across C1, 21 fF across C2 and 40 fF across the X1
   shunt. It cannot be drawn away with the kit's cell, so it stays, and the extracted section is slower than any
   drawing of it could be.
 - **The filter loses its second maximum with the extracted section.** With biquad_hi extracted, the response bench
-  at typical finds one maximum in the passband and stops, after the trim search picked code 10 (2.83 MHz at code
-  8). The chain gain at 3 MHz is -0.02 dB at code 10, against -1.27 dB at code 8 on the schematic without the
-  estimates (ripple 1.34 dB, width 2.53 MHz there). On the section's bench the schematic without estimates peaks at
-  3.91 MHz, and the extracted section at 3.52 MHz. In ngspice runs by hand of a copy of that deck, the extraction
-  with its capacitance to the rails alone peaks at 3.73 MHz, so the couplings between signal nets, mostly the MIM
-  overlap above, take about half of the shift. The MIMs were not fitted again, so this is open. At slow_cold the
-  section peaks at 2.97 MHz, under the 3.16 MHz from which the trim can bring it to 4.04 MHz, and the row
+  at typical finds one maximum in the passband and stops, after the trim search picked code 10 (3.06 MHz, and
+  2.94 MHz at code 9). The chain gain at 3 MHz is -0.06 dB at code 10, against -1.27 dB at code 8 on the
+  schematic without the estimates (ripple 1.34 dB, width 2.53 MHz there). On the section's bench the schematic
+  without estimates peaks at 3.89 MHz with a Q of 5.37, and the extracted section at 3.52 MHz with a Q of 3.65. In
+  ngspice runs by hand of a copy of that deck, the extraction with its capacitance to the rails alone peaks at
+  3.76 MHz with a Q of 3.90, so the couplings between signal nets, mostly the MIM overlap above, take about 40 %
+  of the shift and most of the loss of Q. The MIMs were not fitted again, so this is open. At slow_cold the
+  section peaks at 2.98 MHz, under the 3.16 MHz from which the trim can bring it to 4.04 MHz, and the row
   peak_frequency of `signoff/biquad_hi.toml` fails.

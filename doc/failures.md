@@ -525,7 +525,7 @@ corner named, on the extracted layout unless the schematic is named.
   schematic without the estimates (ripple 1.34 dB, width 2.53 MHz there). On the section's bench the schematic
   without estimates peaks at 3.89 MHz with a Q of 5.37, and the extracted section at 3.52 MHz with a Q of 3.65. In
   ngspice runs by hand of a copy of that deck, the extraction with its capacitance to the rails alone peaks at
-  3.76 MHz with a Q of 3.90, so the couplings between signal nets, mostly the MIM overlap above, take about 40 %
-  of the shift and most of the loss of Q. The MIMs were not fitted again, so this is open. At slow_cold the
+  3.76 MHz with a Q of 3.90. The couplings between signal nets, mostly the MIM overlap above, take about two
+  thirds of the shift in frequency, and the capacitance to the rails takes most of the loss of Q. The MIMs were not fitted again, so this is open. At slow_cold the
   section peaks at 2.98 MHz, under the 3.16 MHz from which the trim can bring it to 4.04 MHz, and the row
   peak_frequency of `signoff/biquad_hi.toml` fails.

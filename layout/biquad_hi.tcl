@@ -11,6 +11,7 @@ proc device {name type params} {
     ${kit}${type}_draw [${kit}${type}_check $values]
 }
 
+puts "making device cells"
 device pfet_unit pfet_01v8 {w 6.6 l 0.22 nf 1 guard 0 topc 1 botc 0}
 device nfet_unit nfet_01v8_lvt {w 0.5 l 2 nf 1 guard 0 topc 1 botc 0}
 foreach side {14.67 9.85 6.41} {
@@ -61,7 +62,7 @@ proc strap {layer x y1 y2 width via size} {
     via $via $x $y2 $size
 }
 
-# rows of the transistor block
+# place the transistor rows and their channel tracks
 set pitch 3.0
 set pfet_pitch 1.1
 set first 11.0
@@ -97,6 +98,7 @@ set mim_track {x2 0 in 1.5 y1 3 vss 4.5 y2 6}
 set riser_x {x2 1.5 in 3.5 y1 5.5 vss 7.5 y2 9.5}
 
 proc half {sign suffix} {
+    puts "drawing half $suffix"
     global mirror pitch pfet_pitch first nfet_y pfet_y track_y groups
     global mim_rows mim_cell mim_top mim_bottom mim_x mim_base mim_pitch mim_row_y mim_channel_y
     global mim_track riser_x
@@ -223,7 +225,7 @@ set end [half 1 p]
 half -1 n
 set mirror 1
 
-# shared rails: VGP gate bar, VL bus, substrate ring
+# draw the shared rails: VGP gate bar, VL bus, substrate ring
 set ring [expr {$end + 2.0}]
 rect metal1 -$end [expr {$pfet_y + 3.325}] $end [expr {$pfet_y + 3.8}]
 rect metal2 -$end [expr {$pfet_y - 0.7}] $end [expr {$pfet_y + 0.1}]
@@ -241,7 +243,7 @@ foreach {x1 y1 x2 y2} [list [expr {0.3 - $ring}] -1.935 [expr {$ring - 0.3}] -1.
 rect viali [expr {0.3 - $ring}] -1.935 [expr {$ring - 0.3}] -1.765
 rect metal1 -$ring -2.1 $ring -1.6
 
-# ports on metal
+# label the ports on metal
 proc pin {name layer x1 y1 x2 y2} {
     area $x1 $y1 $x2 $y2
     label $name c $layer
@@ -257,7 +259,7 @@ foreach {name sign node} {inp 1 in inn -1 in outp 1 out outn -1 out} {
 }
 set mirror 1
 
-# check and write
+# check and write the GDS
 select top cell
 drc style drc(full)
 drc check

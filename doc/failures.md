@@ -526,6 +526,8 @@ corner named, on the extracted layout unless the schematic is named.
   without estimates peaks at 3.89 MHz with a Q of 5.37, and the extracted section at 3.52 MHz with a Q of 3.65. In
   ngspice runs by hand of a copy of that deck, the extraction with its capacitance to the rails alone peaks at
   3.76 MHz with a Q of 3.90. The couplings between signal nets, mostly the MIM overlap above, take about two
-  thirds of the shift in frequency, and the capacitance to the rails takes most of the loss of Q. The MIMs were not fitted again, so this is open. At slow_cold the
+  thirds of the shift in frequency, and the capacitance to the rails takes most of the loss of Q. The centre
+  still trims into its limits, at code 10 at typical and code 14 at slow_cold (2.93 to 3.10 MHz over supply and
+  temperature, untrimmed 2.40 MHz at slow_cold), so one code of range is left there. The MIMs were not fitted again, so this is open. At slow_cold the
   section peaks at 2.98 MHz, under the 3.16 MHz from which the trim can bring it to 4.04 MHz, and the row
   peak_frequency of `signoff/biquad_hi.toml` fails.

@@ -516,9 +516,9 @@ corner named, on the extracted layout unless the schematic is named.
   with a Q of 3.65.
 - **Magic counts metal 4 over metal 3 inside every MIM.** The kit's MIM covers its whole top plate with metal 4,
   and Magic's extraction puts capm on a plane of its own, so it adds the metal 4 to metal 3 overlap (84 aF/um2)
-  on top of the device. This is about 4.5 % of each MIM: 100 fF across C1, 21 fF across C2 and 40 fF across the X1
-  shunt. It cannot be drawn away with the kit's cell, so it stays, and the extracted section is slower than any
-  drawing of it could be.
+  on top of the device. By that rule it is about 5 % of each MIM: 85 fF across C1, 19 fF across C2 and 41 fF across
+  the X1 shunt (the extraction holds 92 fF between X1 and Y1 and 20 fF between X2 and Y2 in all). It cannot be drawn
+  away with the kit's cell, so it stays, and the extracted section is slower than any drawing of it could be.
 - **The filter loses its second maximum with the extracted section.** With biquad_hi extracted, the response bench
   at typical finds one maximum in the passband and stops, after the trim search picked code 10 (3.06 MHz, and
   2.94 MHz at code 9). The chain gain at 3 MHz is -0.06 dB at code 10, against -1.27 dB at code 8 on the
@@ -528,6 +528,6 @@ corner named, on the extracted layout unless the schematic is named.
   3.76 MHz with a Q of 3.90. The couplings between signal nets, mostly the MIM overlap above, take about two
   thirds of the shift in frequency, and the capacitance to the rails takes most of the loss of Q. The centre
   still trims into its limits, at code 10 at typical and code 14 at slow_cold (2.93 to 3.10 MHz over supply and
-  temperature, untrimmed 2.40 MHz at slow_cold), so one code of range is left there. The MIMs were not fitted again, so this is open. At slow_cold the
-  section peaks at 2.98 MHz, under the 3.16 MHz from which the trim can bring it to 4.04 MHz, and the row
-  peak_frequency of `signoff/biquad_hi.toml` fails.
+  temperature, untrimmed 2.40 MHz at slow_cold), so one code of range is left there. At slow_cold the section
+  peaks at 2.98 MHz, under the 3.16 MHz from which the trim can bring it to 4.04 MHz, and the row peak_frequency
+  of `signoff/biquad_hi.toml` fails. The MIMs were not fitted again, so this is open.

@@ -507,13 +507,13 @@ corner named, on the extracted layout unless the schematic is named.
 - **getcell places the bounding box, not the origin.** `getcell NAME` puts the cell's lower-left corner at the
   box. The script uses `getcell NAME child 0 0`, and `sideways` after it for the mirrored half, which flips each
   cell about its origin because every cell drawn here is symmetric about its origin in x.
-- **Wells five times larger than estimated.** The first drawing put one pfet over each nfet, at the nfet's 3 um
-  pitch, and the section alone peaked at 3.37 MHz with a Q of 3.13 at typical, against 3.82 MHz and 4.60 on the
-  schematic with its estimates. The pfets now sit at 1.1 um in their wells, the nfet gates and drains rise on
-  metal 3 so that they cross the pfet drains, and the channel tracks and the MIM risers are spaced 1.5 and 2 um
-  apart. Odd pfet fingers are mirrored, so that drains face drains and sources face sources, and the tracks are
-  ordered so that the nets with the most nfet gates lie nearest the nfets. The section now peaks at 3.52 MHz
-  with a Q of 3.65.
+- **Wells far larger than estimated.** The first drawing put one pfet over each nfet, at the nfet's 3 um pitch, which
+  made the Y1 well nearly eight times the area of its estimate, and the section alone peaked at 3.37 MHz with a Q of
+  3.13 at typical, against 3.82 MHz and 4.60 on the schematic with its estimates. The pfets now sit at 1.1 um in their
+  wells, the nfet gates and drains rise on metal 3 so that they cross the pfet drains (the Y1 well is now about three
+  times its estimate), and the channel tracks and the MIM risers are spaced 1.5 and 2 um apart. Odd pfet fingers are
+  mirrored, so that drains face drains and sources face sources, and the tracks are ordered so that the nets with the
+  most nfet gates lie nearest the nfets. The section now peaks at 3.52 MHz with a Q of 3.65.
 - **Magic counts metal 4 over metal 3 inside every MIM.** The kit's MIM covers its whole top plate with metal 4,
   and Magic's extraction puts capm on a plane of its own, so it adds the metal 4 to metal 3 overlap (84 aF/um2)
   on top of the device. By that rule it is about 5 % of each MIM: 85 fF across C1, 19 fF across C2 and 41 fF across

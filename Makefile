@@ -17,11 +17,11 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, for example: make bench BENCH=centre CORNER=slow_cold
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the whole sign-off
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 # biquad_hi drawn by its Magic script into build/gds
@@ -34,49 +34,49 @@ layout:
 	test -s build/gds/biquad_hi.gds
 
 # MIM sides of both sections fitted to the reference at typical and code 8
-fit:
+fit: layout
 	signoff sim $(CONFIG) fit --corner typical
 
 # design review runs at the typical corner
 review: r1 r2 r4 r5 r6 r7
 
-r1:
+r1: layout
 	signoff sim $(CONFIG) diff_ac --corner typical
 
-r2:
+r2: layout
 	signoff sim $(CONFIG) biquad_ac --corner typical
 
 # b and c of each section moved by 1 %, at the typical trim code
-r3:
+r3: layout
 	signoff sim $(CONFIG) ratio --corner typical -j 2 --out build/r3
 
-r4:
+r4: layout
 	signoff sim $(CONFIG) poles --corner typical
 	signoff sim $(CONFIG) stability --corner typical
 
-r5:
+r5: layout
 	signoff sim $(CONFIG) chain_op --corner typical
 
-r6:
+r6: layout
 	signoff sim $(CONFIG) twotone --corner typical
 
-r7:
+r7: layout
 	signoff sim $(CONFIG) noise --corner typical
 	signoff sim $(CONFIG) power --corner typical
 
 # centre at every code, fast and 70 C
-r9:
+r9: layout
 	signoff sim $(CONFIG) steps --corner fast_hot
 
 # each block's shortest bench, with the filter's centre, noise and two tones, at the crossings
 CROSSINGS := slow_hot,fast_cold_low,ss_passives_low,ff_passives_high
 CROSSING_BENCHES := bias_trim rail_op rail_step startup gm_op diff_ac biquad_ac out_op out_ac stability centre response chain noise twotone
 
-crossings:
+crossings: layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 # 200 mismatch samples of the response at typical, with the five largest ripples last
-mismatch:
+mismatch: layout
 	signoff sim $(CONFIG) response --corner typical --samples 200 -j $(JOBS) --out build/mismatch; \
 	status=$$?; \
 	echo "largest ripple samples (dB):"; \
@@ -84,7 +84,7 @@ mismatch:
 	exit $$status
 
 # datasheet plots, written by doc/plots.py from fresh response runs
-plots:
+plots: layout
 	for corner in typical slow_cold fast_hot; do \
 	  signoff sim $(CONFIG) response --corner $$corner --samples 0 --out build/signoff/smidge.sim.response.$$corner || exit 1; \
 	done

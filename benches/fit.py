@@ -9,6 +9,10 @@ from smidge import bench, measure, reference
 
 # the unit side of C1 and C2 in each section, as written on its differentiator lines
 CAPACITORS = [("biquad_lo", "XD1"), ("biquad_lo", "XD2"), ("biquad_hi", "XD1"), ("biquad_hi", "XD2")]
+
+# in a drawn section, the units of each MIM are found by the net of their top plate, in each half
+MIRROR_NODES = {"XD1": "y1", "XD2": "y2"}
+UNITS = 4
 FIT_HZ = np.geomspace(1.5e6, 6e6, 41)
 ITERATIONS = 6
 PERTURBATION = 0.01
@@ -26,9 +30,31 @@ def side_pattern(section, instance):
         re.MULTILINE | re.DOTALL | re.IGNORECASE)
 
 
+def extracted_units(text, section, instance):
+    """Line spans and sides of the drawn units of one MIM, or none when the section is a schematic."""
+    block = re.search(rf"^\.subckt {section}\b.*?^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not block or re.search(rf"^\.subckt {section}_half\b", text, re.MULTILINE | re.IGNORECASE):
+        return []
+    found = []
+    line = re.compile(rf"^X\S+ x[pn]_{MIRROR_NODES[instance]} \S+ sky130_fd_pr__cap_mim_m3_1 "
+                      rf"l=([0-9.eE+-]+) w=([0-9.eE+-]+)", re.MULTILINE | re.IGNORECASE)
+    for match in line.finditer(text, block.start(), block.end()):
+        found.append((match.span(1), match.span(2), float(match.group(1)), float(match.group(2))))
+    return found
+
+
 def read_sides(text):
     sides = []
     for section, instance in CAPACITORS:
+        units = extracted_units(text, section, instance)
+        if units:
+            # a drawn MIM is its four square units in each half
+            values = {value for _, _, length, width in units for value in (length, width)}
+            if len(units) != 2 * UNITS or len(values) != 1:
+                raise ValueError(f"{section} {instance}: expected {2 * UNITS} equal square units, "
+                                 f"found {len(units)} of sides {sorted(values)}")
+            sides.append(values.pop())
+            continue
         found = side_pattern(section, instance).findall(text)
         if len(found) != 1:
             raise ValueError(f"{section} {instance}: expected one side= entry, found {len(found)}")
@@ -38,6 +64,13 @@ def read_sides(text):
 
 def with_sides(text, sides):
     for (section, instance), side in zip(CAPACITORS, sides):
+        units = extracted_units(text, section, instance)
+        if units:
+            # rewrite from the end, so that earlier spans keep their places
+            for length_span, width_span, _, _ in reversed(units):
+                for start, end in (width_span, length_span):
+                    text = text[:start] + f"{side:.4f}" + text[end:]
+            continue
         text, count = side_pattern(section, instance).subn(rf"\g<1>{side:.4f}", text)
         if count != 1:
             raise ValueError(f"{section} {instance}: side= entry not replaced")

@@ -182,14 +182,14 @@ def kick_time(index):
     return KICK_FIRST_S + index * KICK_SPACING_S
 
 
-def stimulus():
+def stimulus(corner):
     steps = (
         f"iip 0 xdut.gp pwl(0 0 {STEP_DIFFERENTIAL_S:g} 0 {STEP_DIFFERENTIAL_S + EDGE_S:g} {STEP_AMPS:g}"
         f" {STEP_COMMON_S:g} {STEP_AMPS:g} {STEP_COMMON_S + EDGE_S:g} {2 * STEP_AMPS:g})\n"
         f"iin 0 xdut.gn pwl(0 0 {STEP_DIFFERENTIAL_S:g} 0 {STEP_DIFFERENTIAL_S + EDGE_S:g} {-STEP_AMPS:g}"
         f" {STEP_COMMON_S:g} {-STEP_AMPS:g} {STEP_COMMON_S + EDGE_S:g} 0)")
-    kicks = [f"ik{index} 0 {node} pulse(0 {KICK_AMPS:g} {kick_time(index):g} {EDGE_S:g} {EDGE_S:g} "
-             f"{KICK_S - EDGE_S:g} 1)" for index, node in enumerate(KICK_NODES)]
+    kicks = [f"ik{index} 0 {corner.net(node)} pulse(0 {KICK_AMPS:g} {kick_time(index):g} {EDGE_S:g} "
+             f"{EDGE_S:g} {KICK_S - EDGE_S:g} 1)" for index, node in enumerate(KICK_NODES)]
     return "\n".join([bench.mixer(0), steps, *kicks])
 
 
@@ -198,9 +198,10 @@ def record(corner, code):
     control = "\n".join([
         "option numdgt=15",
         f"tran {MAX_STEP_S:g} {STOP_S:g} 0 {MAX_STEP_S:g}",
-        *(f"let {name} = v({net})" for name, net in NODES.items()),
+        *(f"let {name} = v({corner.net(net)})" for name, net in NODES.items()),
         "wrdata tran.txt " + " ".join(NODES)])
-    folder, _ = corner.run("Filter steps and kicks", code, corner.temp, corner.vdd, stimulus(), control)
+    folder, _ = corner.run("Filter steps and kicks", code, corner.temp, corner.vdd, stimulus(corner),
+                           control)
     table = spice.read_wrdata(folder / "tran.txt", list(NODES))
     return table[:, 0], {name: table[:, index + 1] for index, name in enumerate(NODES)}
 

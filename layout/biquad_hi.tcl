@@ -14,7 +14,19 @@ proc device {name type params} {
 puts "making device cells"
 device pfet_unit pfet_01v8 {w 6.6 l 0.22 nf 1 guard 0 topc 1 botc 0}
 device nfet_unit nfet_01v8_lvt {w 0.5 l 2 nf 1 guard 0 topc 1 botc 0}
-foreach side {14.67 9.85 6.41} {
+
+# take the MIM unit sides that the fit wrote into the schematic
+set source [open design/biquad_hi.sp]
+set schematic [read $source]
+close $source
+foreach instance {XD1 XD2} {
+    if {![regexp -line "^$instance .*side=(\\S+)" $schematic -> found]} {
+        error "design/biquad_hi.sp: no side= on $instance"
+    }
+    set side_of($instance) $found
+}
+set shunt_side 9.85
+foreach side [list $side_of(XD1) $shunt_side $side_of(XD2)] {
     device mim_[string map {. _} $side] cap_mim_m3_1 [list w $side l $side]
 }
 
@@ -86,12 +98,13 @@ set mim_rows {
     {d c1 c1 c2}
     {cx c2 d cx}
 }
-set mim_cell {c1 mim_14_67 c2 mim_6_41 cx mim_9_85 d mim_9_85}
+set mim_cell [dict create c1 mim_[string map {. _} $side_of(XD1)] c2 mim_[string map {. _} $side_of(XD2)] \
+    cx mim_[string map {. _} $shunt_side] d mim_[string map {. _} $shunt_side]]
 set mim_top {c1 y1 c2 y2 cx in d vss}
 set mim_bottom {c1 in c2 x2 cx vss d vss}
 set mim_x 8.75
 set mim_base 21.0
-set mim_pitch 18.0
+set mim_pitch 19.0
 set mim_row_y {7.6 32.4 49.6 74.4}
 set mim_channel_y {17.0 59.0}
 set mim_track {x2 0 in 1.5 y1 3 vss 4.5 y2 6}

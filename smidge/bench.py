@@ -82,6 +82,30 @@ class Corner:
         body = "\n".join([f".include {self.netlist}", top, fixture(code, self.mixer_common), stimulus])
         return self.wrap(title, temp, vdd, body, control)
 
+    def net(self, path):
+        """The simulator's name of a net given by its schematic path, such as xdut.xhi.xp.z.
+
+        A drawn block comes back from extraction flat, with the path below it
+        joined by underscores (xdut.xhi.xp_z), so the name depends on whether
+        the block's subcircuit still holds the next instance.
+        """
+        parts = path.lower().split(".")
+        if len(parts) < 4:
+            return path
+        blocks = {words[0].lower(): words[-1].lower()
+                  for words in (line.split() for line in self.top.read_text().splitlines())
+                  if words and words[0][0] in "xX"}
+        block = blocks.get(parts[1])
+        if block is None:
+            raise spice.SimulationError(f"{self.top}: no instance {parts[1]} for {path}")
+        text = self.netlist.read_text()
+        found = re.search(rf"^\.subckt {re.escape(block)}\b.*?^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not found:
+            raise spice.SimulationError(f"{self.netlist}: no subcircuit {block} for {path}")
+        if re.search(rf"^{re.escape(parts[2])}\s", found.group(0), re.MULTILINE | re.IGNORECASE):
+            return path
+        return ".".join(parts[:2] + ["_".join(parts[2:])])
+
     def run_deck(self, deck):
         """Run a deck in the next numbered folder and return the folder and the log."""
         self.runs += 1

@@ -89,6 +89,7 @@ plots: layout
 	  signoff sim $(CONFIG) response --corner $$corner --samples 0 --out build/signoff/smidge.sim.response.$$corner || exit 1; \
 	done
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+	klayout -zz -r doc/layout_plot.py -rd gds=build/gds/biquad_hi.gds -rd png=doc/biquad_hi_layout.png
 
 clean:
 	rm -rf build

@@ -175,7 +175,8 @@ sf_cold and fs_hot.
        brown-outs, to 0.9 and 0.3 V.
      - stability, rail_step and startup at the five corners: damping 0.211 to 0.216 (row 0.35), rail residual
        8.8e-5 to 6.3e-4 % and rail damping 0.101 to 0.199, restart after the brown-outs 4.4 to 5.5 us. The same at
-       the four crossings. Not yet run on the extracted biquad_hi.
+       the four crossings. With biquad_hi extracted (commit b4cf724): damping 0.212 to 0.215, its own Z kicks
+       0.067 to 0.080.
    * - D5
      - The bulk-driven wells have no junction to the substrate and the inner nets no wire load, and single MIMs
        differ from the drawn unit arrays.
@@ -183,7 +184,8 @@ sf_cold and fs_hot.
      - Each section's file carries well, MIM plate and wire estimates, and every MIM is written as its 2 x 2
        unit array. Both sections are refitted with ``make fit``.
      - response at the five corners: ripple 0.39 to 1.19 dB, width 2.43 to 2.55 MHz, attenuation 22.9 to 24.9 dB.
-       The extracted biquad_hi is not drawn yet.
+       biquad_hi is now drawn and extracted, with its MIMs fitted again: ripple 0.54 to 1.20 dB, width 2.42 to
+       2.56 MHz, attenuation 23.7 to 24.7 dB at the five corners (commit b4cf724).
    * - D6
      - The mismatch ripple is 1.96 of 2.0 dB at typical, and samples fail at the slow and fast corners.
      - serious

@@ -530,4 +530,14 @@ corner named, on the extracted layout unless the schematic is named.
   still trims into its limits, at code 10 at typical and code 14 at slow_cold (2.93 to 3.10 MHz over supply and
   temperature, untrimmed 2.40 MHz at slow_cold), so one code of range is left there. At slow_cold the section
   peaks at 2.98 MHz, under the 3.16 MHz from which the trim can bring it to 4.04 MHz, and the row peak_frequency
-  of `signoff/biquad_hi.toml` fails. The MIMs were not fitted again, so this is open.
+  of `signoff/biquad_hi.toml` fails. The MIMs were not fitted again at first, so this was open.
+- **MIMs fitted again on the extraction.** `make fit` now fits the drawn units of biquad_hi in the extracted
+  netlist, found by the net of their top plate, and the layout script reads the unit sides from
+  `design/biquad_hi.sp`. The fit (`signoff sim signoff/smidge.toml fit --corner typical`) moved biquad_hi's C1
+  unit from 14.67 to 15.005 um (+4.6 % of capacitance) and its C2 unit from 6.41 to 5.195 um (-34 %), and barely
+  moved biquad_lo's (16.26 to 16.23 and 11.87 to 11.88 um). The larger C1 unit came within 1.34 um of the next
+  unit's metal 3 (capm.11), so the MIM pitch went from 18 to 19 um. With the refitted sides drawn, `signoff run
+  signoff/smidge.toml` on commit b4cf724 meets every row that the schematic met, at the five corners: ripple 0.91
+  dB and width 2.51 MHz at typical, chain gain -0.42 dB, damping 0.212 to 0.215, and the section alone peaks
+  within its row at slow_cold. The worst mismatch sample at slow_cold reads 2.22 dB, against 2.36 on the
+  schematic.

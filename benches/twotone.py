@@ -1,6 +1,5 @@
 """Two-tone intermodulation of the filter, its transconductor and its out stage."""
 
-import re
 import sys
 
 import numpy as np
@@ -51,40 +50,11 @@ def drive_volts(corner, code):
 def sensed_out(text, source="top level"):
     """The sensed top level with the out stage's inputs fed through 0 V sources as well.
 
-    The current entering the out stage is then OUT_SENSED. Anything but one out
-    instance on a single line, fed from biquad_hi's outputs, raises SimulationError.
+    The current entering the out stage is then OUT_SENSED.
     """
-    lines = text.splitlines()
-    found = {}
-    for block in ("biquad_hi", "out"):
-        indices = [index for index, line in enumerate(lines)
-                   if line.split() and line.split()[0][0] in "xX" and line.split()[-1].lower() == block]
-        if len(indices) != 1:
-            raise spice.SimulationError(
-                f"{source}: {len(indices)} instance lines of {block}, expected exactly one")
-        found[block] = indices[0]
-    index = found["out"]
-    if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
-        raise spice.SimulationError(f"{source}: the out instance continues on the next line")
-
     # biquad_hi ports vl vss vgp inp inn outp outn, out ports vdd vss vl inp inn outp outn ibias
-    section = lines[found["biquad_hi"]].split()
-    stage = lines[index].split()
-    if len(section) != 9 or len(stage) != 10:
-        raise spice.SimulationError(f"{source}: biquad_hi or out has an unexpected number of ports")
-    outputs = [net.lower() for net in section[6:8]]
-    if [net.lower() for net in stage[4:6]] != outputs:
-        raise spice.SimulationError(f"{source}: the out stage is not fed from biquad_hi's outputs")
-    if set(re.findall(r"\S+", text.lower())) & set(OUT_SENSE_NETS):
-        raise spice.SimulationError(f"{source}: already uses a net named {' or '.join(OUT_SENSE_NETS)}")
-
-    # rewire the out stage's inputs through the ammeters
-    stage[4:6] = OUT_SENSE_NETS
-    lines[index] = " ".join(stage)
-    ammeters = [f"vsenseo{side} {net} {sense} dc 0"
-                for side, net, sense in zip("pn", outputs, OUT_SENSE_NETS)]
-    lines[index + 1:index + 1] = ammeters
-    return "\n".join(lines) + "\n"
+    return bench.sense_link(text, "biquad_hi", (9, slice(6, 8)), "out", (10, slice(4, 6)),
+                            OUT_SENSE_NETS, "biquad_hi", source)
 
 
 def record(corner, code, volts):

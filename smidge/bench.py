@@ -125,16 +125,18 @@ def _instances(lines, block):
     return found
 
 
-def sensed_top(text, source="top level"):
-    """The top level with biquad_lo's inputs fed from the transconductor's outputs through 0 V sources.
+def sense_link(text, driver, outputs, sink, inputs, nets, label, source="top level"):
+    """The top level with sink's inputs fed from driver's outputs through 0 V sources named v + net.
 
-    The current entering biquad_lo is then SENSED. Any departure from one
-    transconductor driving one biquad_lo on a single line each raises
-    SimulationError, so that a changed top level is never sensed in the wrong place.
+    outputs and inputs are (first word, number of words) of each instance line
+    and slices of it, the ports of each end of the link. Anything but one
+    instance of each on a single line, with the sink fed from the driver,
+    raises SimulationError, so that a changed top level is never sensed in the
+    wrong place. label names the driver in that message.
     """
     lines = text.splitlines()
     found = {}
-    for block in ("gm", "biquad_lo"):
+    for block in (driver, sink):
         indices = _instances(lines, block)
         if len(indices) != 1:
             raise spice.SimulationError(
@@ -144,27 +146,38 @@ def sensed_top(text, source="top level"):
             raise spice.SimulationError(f"{source}: the {block} instance continues on the next line")
         found[block] = index
 
-    # gm ports vdd vss inp inn outp outn ibias, biquad_lo ports vl vss vgp inp inn outp outn
-    gm = lines[found["gm"]].split()
-    section = lines[found["biquad_lo"]].split()
-    if len(gm) != 9 or len(section) != 9:
-        raise spice.SimulationError(f"{source}: gm or biquad_lo has an unexpected number of ports")
-    outputs = [net.lower() for net in gm[5:7]]
-    inputs = [net.lower() for net in section[4:6]]
-    if inputs != outputs:
+    # compare the driver's outputs with the sink's inputs
+    (driver_words, driver_ports), (sink_words, sink_ports) = outputs, inputs
+    driven = lines[found[driver]].split()
+    fed = lines[found[sink]].split()
+    if len(driven) != driver_words or len(fed) != sink_words:
+        raise spice.SimulationError(f"{source}: {driver} or {sink} has an unexpected number of ports")
+    driven_nets = [net.lower() for net in driven[driver_ports]]
+    fed_nets = [net.lower() for net in fed[sink_ports]]
+    if fed_nets != driven_nets:
         raise spice.SimulationError(
-            f"{source}: biquad_lo's inputs {inputs} are not the transconductor's outputs {outputs}")
+            f"{source}: {sink} is not fed from {driver}: its inputs {fed_nets} are not the "
+            f"{label}'s outputs {driven_nets}")
     taken = set(re.findall(r"\S+", text.lower()))
-    if taken & set(SENSE_NETS):
-        raise spice.SimulationError(f"{source}: already uses a net named {' or '.join(SENSE_NETS)}")
+    if taken & set(nets):
+        raise spice.SimulationError(f"{source}: already uses a net named {' or '.join(nets)}")
 
-    # rewire biquad_lo's inputs through the ammeters
-    section[4:6] = SENSE_NETS
-    lines[found["biquad_lo"]] = " ".join(section)
-    ammeters = [f"vsense{side} {net} {sense} dc 0"
-                for side, net, sense in zip("pn", outputs, SENSE_NETS)]
-    lines[found["biquad_lo"] + 1:found["biquad_lo"] + 1] = ammeters
+    # rewire the sink's inputs through the ammeters
+    fed[sink_ports] = nets
+    lines[found[sink]] = " ".join(fed)
+    ammeters = [f"v{sense} {net} {sense} dc 0" for net, sense in zip(driven_nets, nets)]
+    lines[found[sink] + 1:found[sink] + 1] = ammeters
     return "\n".join(lines) + "\n"
+
+
+def sensed_top(text, source="top level"):
+    """The top level with biquad_lo's inputs fed from the transconductor's outputs through 0 V sources.
+
+    The current entering biquad_lo is then SENSED.
+    """
+    # gm ports vdd vss inp inn outp outn ibias, biquad_lo ports vl vss vgp inp inn outp outn
+    return sense_link(text, "gm", (9, slice(5, 7)), "biquad_lo", (9, slice(4, 6)), SENSE_NETS,
+                      "transconductor", source)
 
 
 def trim_levels(code):

@@ -1,16 +1,13 @@
 """Shared test fixtures."""
 
-import os
+import re
+import shutil
+from pathlib import Path
 
-# keep numpy's BLAS on one thread before any test imports it
-for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
-    os.environ.setdefault(name, "1")
+import pytest
 
-import re  # noqa: E402
-import shutil  # noqa: E402
-from pathlib import Path  # noqa: E402
-
-import pytest  # noqa: E402
+# the package keeps numpy's BLAS on one thread, so import it before any test imports numpy
+import smidge  # noqa: F401
 
 ROOT = Path(__file__).resolve().parent.parent
 

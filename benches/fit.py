@@ -11,7 +11,7 @@ from smidge import bench, measure, reference
 CAPACITORS = [("biquad_lo", "XD1"), ("biquad_lo", "XD2"), ("biquad_hi", "XD1"), ("biquad_hi", "XD2")]
 
 # in a drawn section, the units of each MIM are found by the net of their top plate, in each half
-MIRROR_NODES = {"XD1": "y1", "XD2": "y2"}
+TOP_PLATE_NETS = {"XD1": "y1", "XD2": "y2"}
 UNITS = 4
 FIT_HZ = np.geomspace(1.5e6, 6e6, 41)
 ITERATIONS = 6
@@ -36,7 +36,7 @@ def extracted_units(text, section, instance):
     if not block or re.search(rf"^\.subckt {section}_half\b", text, re.MULTILINE | re.IGNORECASE):
         return []
     found = []
-    line = re.compile(rf"^X\S+ x[pn]_{MIRROR_NODES[instance]} \S+ sky130_fd_pr__cap_mim_m3_1 "
+    line = re.compile(rf"^X\S+ x[pn]_{TOP_PLATE_NETS[instance]} \S+ sky130_fd_pr__cap_mim_m3_1 "
                       rf"l=([0-9.eE+-]+) w=([0-9.eE+-]+)", re.MULTILINE | re.IGNORECASE)
     for match in line.finditer(text, block.start(), block.end()):
         found.append((match.span(1), match.span(2), float(match.group(1)), float(match.group(2))))

@@ -7,8 +7,9 @@ mirror delivers it into a 10 kOhm load per side, so the passband gain from mixer
 its centre with a static 4-bit trim code.
 
 Every figure here comes from the schematic, with estimated well, MIM plate and wire loads in both sections, in
-the `signoff run signoff/smidge.toml` of 2026-12-24 on commit 5f81e76, unless a block bench is named. No block
-is drawn yet.
+the `signoff run signoff/smidge.toml` of 2026-12-24 on commit 5f81e76, unless a block bench is named. That run
+came before biquad_hi was drawn. The README's results table gives the same rows with the extracted biquad_hi (commit
+b4cf724).
 
 ## Pins
 

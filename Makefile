@@ -83,12 +83,18 @@ mismatch: layout
 	grep '^ripple_mismatch,' build/mismatch/spec/values.csv | sort -t, -k3 -g | tail -n 5; \
 	exit $$status
 
-# datasheet plots, written by doc/plots.py from fresh response runs
+# datasheet plots from fresh runs of the response at five corners and of the noise and two tones at typical
+# TRIM_CSV names a table of corner, code and centre_mhz for the plot of the centre against the trim code.
+# signoff sim exits 1 on any missed row, and IM3 and dynamic range are missed, so its status is ignored here.
+# doc/plots.py fails instead on a bench that printed no figures.
+PLOTS ?= build/plots
+PLOT_CORNERS := typical,slow_cold,fast_hot,sf_cold,fs_hot
+
 plots: layout
-	for corner in typical slow_cold fast_hot; do \
-	  signoff sim $(CONFIG) response --corner $$corner --samples 0 --out build/signoff/smidge.sim.response.$$corner || exit 1; \
-	done
-	PYTHONPATH=. $(PYTHON) doc/plots.py
+	-signoff sim $(CONFIG) response --corner $(PLOT_CORNERS) --samples 0 -j $(JOBS) --out $(PLOTS)/response
+	-signoff sim $(CONFIG) noise twotone --corner typical --samples 0 -j $(JOBS) --out $(PLOTS)/typical
+	PYTHONPATH=. $(PYTHON) doc/plots.py --response $(PLOTS)/response --typical $(PLOTS)/typical --output doc \
+	  $(if $(TRIM_CSV),--trim $(TRIM_CSV))
 	klayout -zz -r doc/layout_plot.py -rd gds=build/gds/biquad_hi.gds -rd png=doc/biquad_hi_layout.png
 
 clean:

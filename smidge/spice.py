@@ -25,6 +25,9 @@ LOG_FAULTS = [
     re.compile(r"\berror\b", re.IGNORECASE),
 ]
 
+# owner of the deck's own resistors in noise_spectra
+SOURCE = "source"
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -89,6 +92,11 @@ def read_wrdata(path, columns=None):
     wr_singlescale give the same result. columns, when given, is the list of
     vector names expected (without the scale) or their number.
     """
+    return read_named_wrdata(path, columns)[1]
+
+
+def read_named_wrdata(path, columns=None):
+    """The vector names of a wrdata file, in lower case and without the scale, and its table as read_wrdata."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{path}: wrdata file is missing")
@@ -147,7 +155,7 @@ def read_wrdata(path, columns=None):
             raise SimulationError(f"{path}: vectors {found}, expected {wanted}")
 
     dtype = complex if any(np.iscomplexobj(values) for _, values in groups) else float
-    return np.column_stack([table[:, 0]] + [values for _, values in groups]).astype(dtype)
+    return found, np.column_stack([table[:, 0]] + [values for _, values in groups]).astype(dtype)
 
 
 def figures(log, names):
@@ -178,19 +186,53 @@ def noise_shares(log):
     power = defaultdict(float)
     unread = []
     for name, value in re.findall(r"^onoise_total[._]([mr]\.\S+)\s*=\s*(\S+)", log, re.M):
-        parts = name.split(".")
-        generator = (parts[0] == "m" and not parts[-1].startswith("msky130")) or \
-            (parts[0] == "r" and re.search(r"_(thermal|1overf)$", name))
-        if generator:
+        owner = _noise_owner(name)
+        if owner is None:
             continue
         if not _is_number(value):
             raise SimulationError(f"noise total of {name} = {value!r} is not a number")
-        owner = ".".join(parts[1:-2])
         if not math.isfinite(float(value)):
             unread.append(owner)
             continue
         power[owner] += float(value) ** 2
     return dict(power), unread
+
+
+def noise_spectra(path):
+    """Output noise power density by owner, from a wrdata file of every vector of a noise1 plot.
+
+    Devices are named and grouped as in noise_shares, and each device's
+    density is in V/rtHz. The resistors at the deck's top level (the mixer's
+    source resistance) are summed under SOURCE. Returns the frequency, the
+    power density in V^2/Hz by owner, and the total output density
+    onoise_spectrum in V/rtHz.
+    """
+    names, table = read_named_wrdata(path)
+    if "onoise_spectrum" not in names:
+        raise SimulationError(f"{path}: no onoise_spectrum among its vectors")
+    power = defaultdict(lambda: np.zeros(len(table)))
+    for column, name in enumerate(names, start=1):
+        device = re.fullmatch(r"onoise[._]([mr]\.\S+)", name)
+        source = re.fullmatch(r"onoise_r(\w+)", name)
+        if device:
+            owner = _noise_owner(device.group(1))
+        elif source:
+            owner = None if re.search(r"_(thermal|1overf)$", name) else SOURCE
+        else:
+            continue
+        if owner is not None:
+            power[owner] += table[:, column] ** 2
+    if not power:
+        raise SimulationError(f"{path}: no device noise among its vectors")
+    return table[:, 0], dict(power), table[:, 1 + names.index("onoise_spectrum")]
+
+
+def _noise_owner(name):
+    """The owner of a device's noise vector, named from its m. or r., or None for one of its generators."""
+    parts = name.split(".")
+    generator = (parts[0] == "m" and not parts[-1].startswith("msky130")) or \
+        (parts[0] == "r" and re.search(r"_(thermal|1overf)$", name))
+    return None if generator else ".".join(parts[1:-2])
 
 
 def _is_number(text):

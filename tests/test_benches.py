@@ -135,3 +135,20 @@ def test_noise_signal_is_a_10_ua_differential_tone_at_the_transconductor_output(
     signal = noise.signal_peak(synthetic(), CODE)
     expected = 10e-6 * abs(delivered_share(3e6) * node_gain("load", 3e6))
     assert signal == pytest.approx(expected, rel=1e-3)
+
+
+# noise spectra kept by owner
+
+def test_noise_bench_keeps_the_owner_spectra_and_drops_the_device_file(tmp_path):
+    (tmp_path / noise.DEVICES).write_text((CASES / "wrdata_noise_devices.txt").read_text())
+    noise.keep_owner_spectra(tmp_path)
+    assert not (tmp_path / noise.DEVICES).exists()
+    owners, table = spice.read_named_wrdata(tmp_path / noise.OWNERS)
+    assert owners == ["source", "xdut.xgm", "xdut.xhi", "xdut.xlo.xp.xd2.xy"]
+    assert table[1, 0] == pytest.approx(3.16e6)
+    assert table[1, 4] == pytest.approx(4.2955353686e-08**2 + 4.0122027183e-08**2, rel=1e-8)
+
+
+def test_noise_bench_fails_without_its_device_file(tmp_path):
+    with pytest.raises(spice.SimulationError, match="missing"):
+        noise.keep_owner_spectra(tmp_path)

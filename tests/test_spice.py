@@ -200,6 +200,33 @@ def test_noise_shares_of_a_captured_log():
         "xdut.xlo.xp.xd2.xy": 16.8316, "xdut.xout": 5.0164, "xdut.xrail": 0.0}, abs=1e-4)
 
 
+# noise spectra
+
+def test_noise_spectra_by_owner_of_a_captured_file():
+    # 17 vectors at 3 of the 201 frequencies of a typical noise run with biquad_hi extracted
+    freq, power, total = spice.noise_spectra(CASES / "wrdata_noise_devices.txt")
+    np.testing.assert_allclose(freq, [2.16e6, 3.16e6, 4.16e6])
+
+    # device totals by bdpair or block, generators and the input-referred line left out
+    assert sorted(power) == ["source", "xdut.xgm", "xdut.xhi", "xdut.xlo.xp.xd2.xy"]
+    assert power["xdut.xlo.xp.xd2.xy"][1] == pytest.approx(
+        4.2955353686e-08**2 + 4.0122027183e-08**2, rel=1e-9)
+    assert power["xdut.xhi"][1] == pytest.approx(5.9897006656e-09**2, rel=1e-9)
+    assert power["xdut.xgm"][1] == pytest.approx(
+        1.1680923145e-08**2 + 1.9362818623e-09**2, rel=1e-9)
+    assert power["source"][1] == pytest.approx(3.9062560497e-09**2, rel=1e-9)
+    assert total[1] == pytest.approx(2.1069144371e-07, rel=1e-9)
+
+
+def test_noise_spectra_of_a_file_without_devices_or_total():
+    with pytest.raises(SimulationError, match="no device noise"):
+        spice.noise_spectra(CASES / "wrdata_noise.txt")
+    with pytest.raises(SimulationError, match="no onoise_spectrum"):
+        spice.noise_spectra(CASES / "wrdata_tran_single.txt")
+    with pytest.raises(SimulationError, match="missing"):
+        spice.noise_spectra(CASES / "wrdata_absent.txt")
+
+
 def test_noise_shares_of_a_garbled_or_empty_log():
     log = (CASES / "log_noise_shares.txt").read_text()
     garbled = log.replace("= 1.3805876944e-05", "= 1.3805x76944e-05")

@@ -102,7 +102,7 @@ build/venv/bin/python -m pytest -q tests
 | `make fit` | the MIM sides of both sections fitted at typical and code 8 to a Chebyshev 0.1 dB flatter than the reference, which centres the mismatch and slow corner spread |
 | `make mismatch` | 200 mismatch samples of the response at typical, with the five largest ripples |
 | `make crossings` | each block's shortest bench and the filter's main benches at the slow-hot, fast-cold low-supply and passives-against-transistors crossings (`benches/crossings.toml`) |
-| `make plots` | fresh response runs at the three corners and the datasheet plot |
+| `make plots` | fresh runs of the response at the five corners and of the noise and two tones at typical, and the datasheet plots (`PLOTS=FOLDER` moves the runs, `TRIM_CSV=FILE` adds the trim plot) |
 
 ## Layout of the repository
 

@@ -3,31 +3,96 @@
 smidge-baseband filters the mixer's differential output of a SKY130 low-IF receiver with a fourth-order, 1 dB
 Chebyshev bandpass from 2.16 to 4.16 MHz. It works in current mode. A degenerated PMOS transconductor of 100 uS
 turns the mixer voltage into current, two biquads of bulk-driven differentiators shape it, and a folded cascode
-mirror delivers it into a 10 kOhm load per side, so the passband gain from mixer to load is about 0 dB. You set
-its centre with a static 4-bit trim code.
+mirror delivers it into a 10 kOhm load per side, so the passband gain from mixer to load is about 0 dB. You set its
+centre with a static 4-bit trim code.
 
-Every figure here comes from the schematic, with estimated well, MIM plate and wire loads in both sections, in
-the `signoff run signoff/smidge.toml` of 2026-12-24 on commit 5f81e76, unless a block bench is named. That run
-came before biquad_hi was drawn. The README's results table gives the same rows with the extracted biquad_hi (commit
-b4cf724).
+The results table comes from the schematic, with estimated well, MIM plate and wire loads in both sections, in the
+`signoff run signoff/smidge.toml` of 2026-12-24 on commit 5f81e76, unless a block bench is named. That run came
+before biquad_hi was drawn. The README's results table gives the same rows with the extracted biquad_hi (commit
+b4cf724). The curves, the trim figures and the operating point name their own runs. In their filter runs, biquad_hi
+is simulated from its extracted layout and every other block from its schematic.
 
-## Pins
+## Pins and supplies
 
 | pin | direction | description |
 |---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | input | mixer voltage through its 1 kOhm per side, AC-coupled on chip (any common mode from 0 to vdd) |
-| outp, outn | output | load voltages, about 1.68 V at rest (typical) |
-| trim0 to trim3 | input | static trim code at 1.8 V CMOS levels, trim0 the LSB, default code 8 |
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | substrate and return of every block |
+| inp, inn | input | mixer voltage, differential, AC-coupled on chip through two 2 pF MIMs per pin |
+| outp, outn | output | load voltage, differential, across the on-chip 10 kOhm res_high_po from each pin to vdd |
+| trim0 to trim3 | input | static trim code at vss and vdd levels, trim0 the LSB |
 
-## Response
+| condition | range |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| ambient temperature | 0 to 70 C |
+| mixer source resistance | 1 kOhm per side |
+| mixer common mode | 0.3 to 1.5 V |
 
-![Mixer to load gain at the three corners, each trimmed, against the reference](response.png)
+Connect the mixer's outputs straight to inp and inn. The filter expects a source resistance of 1 kOhm per side,
+which every bench places between an ideal mixer source and the pins. Because the inputs are AC-coupled, the mixer
+can sit at any common mode from 0.3 to 1.5 V, and the chain bench checks the gain at both ends of that range. The
+transconductor delivers about 98 uS into biquad_lo, so 51 mV peak of differential mixer voltage gives 5 uA peak
+(twotone bench at typical, commit 6cd39b7). The dynamic range is quoted for a 10 uA tone, about 100 mV peak at the
+mixer.
 
-The plot is drawn by `doc/plots.py` from `make plots`, which runs the response bench at each corner with its own
-trim code. The dashed curve is the reference, `scipy.signal.cheby1(2, 1, ...)` transformed with `lp2bp` to a
-centre of 2.9976 MHz and a width of 2 MHz. Above about 20 MHz the response turns up from about -40 dB, where the
-cancellation of the second differentiator's pole and the parasitic poles of the loop run out.
+The load is part of the filter. Each output pin carries a 10 kOhm res_high_po to vdd that stands for the ADC
+driver, and the outputs rest at 1.678 V at typical (operating point of the response bench's deck at code 8, commit
+6cd39b7). Connect the ADC driver to outp and outn with a high input impedance and as little capacitance as you can.
+Every figure here was simulated with nothing else on the outputs. Any resistance you add lowers the gain, and any
+capacitance forms a pole with the 10 kOhm, for example 16 MHz for 1 pF per side (calculated, not simulated).
+
+Drive trim0 to trim3 from static logic at vss and vdd. They are bare gates without pull-ups or pull-downs, so they
+must never float. The trim procedure below gives the code.
+
+The filter starts by itself when vdd ramps up and needs no enable or reset.
+
+| supply figure | value |
+|---|---|
+| supply power, typical, 1.8 V, 27 C, code 8 (the code typical picks) | 1.141 mW, 634.1 uA |
+| bias and rail | 26 uA (rail_op block bench) |
+| transconductor | 36 uA (gm_op block bench) |
+| output stage | 79 uA (out_op block bench) |
+| two biquads | about 490 uA |
+
+## Trim procedure
+
+Before trimming, at code 8, the centre runs from 2.556 MHz at slow_cold to 3.691 MHz at fast_hot, which is -15 % to
++23 % of 3 MHz (centre bench in the `signoff run` on commit b4cf724, biquad_hi extracted). You remove that spread
+once per die, at product test:
+
+1. Hold the part at 27 C and 1.8 V.
+2. Sweep a small tone at the mixer inputs from about 1 to 10 MHz and record the differential load voltage.
+3. Find the two frequencies where the response falls 3 dB below its passband peak. The centre is their
+   geometric mean.
+4. The centre rises with the code. Bisect over codes 0 to 15 for the first code whose centre is at or above
+   3 MHz, then keep whichever of that code and the one below lies nearer 3 MHz on a log scale. This takes five
+   sweeps at most.
+5. Store the code and hold it at every supply and temperature.
+
+The code scales only the current of the rail that feeds the filter core, by (31 + code) / (46 - code) of the bias
+current, which is 0.66 times the current of code 8 at code 0 and 1.44 times at code 15 (typical). The
+transconductor, the output stage and the wells' forward bias keep their own currents at every code. The centre
+follows the core current with an exponent of about 0.75, so each code moves the centre by about 4 %. The
+specification holds the step to 4.2 %, so a part trimmed at 27 C and 1.8 V lies within half a step, about 2 %, of 3
+MHz there. The results table's first row gives the trimmed centre over 0 and 70 C and 1.62 and 1.98 V, which must
+stay within 6 % of 3 MHz.
+
+| corner | code picked | rail current step per code (%) | largest centre step per code (%) |
+|---|---|---|---|
+| typical | 8 | 5.26 to 5.47 | 3.98 |
+| slow_cold | 13 | 5.15 to 5.37 | 3.92 |
+| fast_hot | 2 | 5.34 to 5.53 | 4.04 |
+| sf_cold | 6 | 5.08 to 5.29 | 3.88 |
+| fs_hot | 9 | 5.38 to 5.57 | 4.02 |
+
+The codes come from the trim search of the response runs behind the response curve below (commit 6cd39b7), and the
+`signoff run` on commit b4cf724 picked the same ones. The current steps come from `signoff sim signoff/smidge.toml
+bias_trim` at the five corners on commit 6cd39b7, a block bench of the bias and rail schematics. The centre steps
+come from the steps bench in the `signoff run` on commit b4cf724, with biquad_hi extracted. The slow corner picks
+code 13 and the fast corner code 2, so two codes of range are left at each end.
+
+## Performance
 
 | figure | typical | slow_cold | fast_hot | sf_cold | fs_hot | limit |
 |---|---|---|---|---|---|---|
@@ -45,42 +110,72 @@ cancellation of the second differentiator's pole and the parasitic poles of the 
 The centre range covers 0 and 70 C at 1.62 and 1.98 V with the code picked at 27 C and 1.8 V. IM3, dynamic range
 and the mismatch ripple at slow_cold miss their limits, as the failure notes explain.
 
-## Trim
+The curves below are drawn by `doc/plots.py` from fresh runs that `make plots` starts on the commit each caption
+names, and each plot carries the same source in its lower corner.
 
-The trim code scales only the rail's current, so it scales every conductance of the filter core while the
-transconductor, the output stage and the rail's well shift keep their bias. The well shift is 0.276 V at typical
-and flat over temperature (0.259 V at sf_cold to 0.293 V at fs_hot, rail_op block bench). The law is (31 + code) /
-(46 - code) of the beta multiplier's current, which gives steps of 5.3 to 5.6 % in current. The centre frequency
-follows the current with an exponent of about 0.75, so each step moves the centre by 3.9 to 4.1 %. The bias_trim
-block bench measured these figures.
+### Response
 
-| code | 0 | 7 | 8 | 9 | 15 |
-|---|---|---|---|---|---|
-| irail relative to code 8, typical | 0.660 | 0.950 | 1.000 | 1.053 | 1.440 |
-| code picked by the trim search | | | typical | | slow_cold 13, fast_hot 3, sf_cold 6, fs_hot 9 |
+![Mixer to load gain at the five corners, each trimmed, against the reference](response.png)
 
-## Supply
+The curves come from the response bench at the five corners (`signoff sim signoff/smidge.toml response --corner
+typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 0`, commit 6cd39b7, biquad_hi extracted). Each corner runs its
+own trim search at 27 C and 1.8 V and is then swept at its own supply and temperature. The dashed curve is the
+reference, `scipy.signal.cheby1(2, 1, ...)` transformed with `lp2bp` to a centre of 2.9976 MHz and a width of 2
+MHz. Between 18.5 and 21.3 MHz the response turns back up from -36.4 to -38.4 dB, where the cancellation of the
+second differentiator's pole and the parasitic poles of the loop run out.
 
-| figure | value |
-|---|---|
-| supply power, typical, 1.8 V, 27 C, code 8 (the code typical picks) | 1.141 mW, 634.1 uA |
-| bias and rail | 26 uA (rail_op block bench) |
-| transconductor | 36 uA (gm_op block bench) |
-| output stage | 79 uA (out_op block bench) |
-| two biquads | about 490 uA |
+### Noise
+
+![Output noise density of each block over the passband, and each block's share of the band's noise](noise.png)
+
+The plot comes from the noise bench at typical and code 8 (`signoff sim signoff/smidge.toml noise --corner
+typical`, commit 6cd39b7, biquad_hi extracted). The left plot gives the differential noise density at the load, in
+total and from each block's devices, and the right plot each block's share of the noise power from 2.16 to 4.16
+MHz. The two biquads make nearly all of it (47.5 % biquad_lo, 47.2 % biquad_hi), the out stage 3.4 %, the
+transconductor 1.9 % and the mixer's 1 kOhm resistors 0.1 %. The bias and the rail reach both halves alike, so
+their differential share is zero to rounding. The 326 uV rms in the band against a 10 uA tone that gives 94.6 mV
+peak at the load is the dynamic range of 46.2 dB.
+
+### Two tones
+
+![Spectrum of the load voltage with two 5 uA tones, with the tones and the third-order products marked](twotone.png)
+
+The spectrum comes from the twotone bench at typical and code 8 (`signoff sim signoff/smidge.toml twotone --corner
+typical`, commit 6cd39b7, biquad_hi extracted). Two tones at 2.8 and 3.2 MHz put 5 uA peak each of differential
+current into biquad_lo. The spectrum is taken from the 25 us transient after its first 5 us, with a Blackman-Harris
+window, and is given against the weaker tone at the load. The third-order products read -31.6 dBc at 2.4 MHz and
+-29.9 dBc at 3.6 MHz, and the bench quotes the larger. The fifth-order products read -63.4 dBc at 2.0 MHz and -51.2
+dBc at 4.0 MHz.
 
 ## Changes from the 65 nm design
 
-| item | 65 nm thesis design | smidge-baseband | reason |
+smidge-baseband ports the bulk-driven current-mode differentiator filter of the master's thesis *Low-Power and
+Low-Voltage Bulk-Driven Continuous-Time Current-Mode Differentiator Filters* from its 65 nm process to SKY130, and
+keeps that differentiator as its one technique. The table gives what changed, with the thesis section that each
+published figure comes from.
+
+| item | thesis design | smidge-baseband | reason |
 |---|---|---|---|
-| supply | 0.7 V | 1.8 V | the receiver's supply. The core runs from a local 1.0 V rail (VL), and the extra headroom serves the bias, the transconductor and the output stage |
-| bulk-driven device | NMOS | pfet_01v8 in its own n-well | an NMOS driven at its body needs an isolated p-well, which on SKY130 means a deep n-well, while every pfet already has its own well |
-| order | second and sixth order | fourth order, two biquads | the channel needs a 1 dB Chebyshev of order four, and the sixth order comes later |
-| capacitor | linear capacitor of the 65 nm process | cap_mim_m3_1 | the kit's MIM, 2 fF/um2, with its bottom plate on the low-impedance X side |
+| supply | 0.7 V, at least the sum of the two thresholds (sections 3.5.1.1 and 6.1) | 1.8 V, 1.62 to 1.98 V, with the core between a local rail VL near 1.0 V and vss | The receiver runs from 1.8 V. The bias, the VL and VGP servos, the transconductor and the cascoded output stage use the headroom that the core does not need. |
+| bulk-driven device | NMOS driven at its body, with gate-driven PMOS loads (section 3.4) | pfet_01v8 driven at its own n-well, with gate-driven nfet_01v8_lvt loads | Every NMOS on SKY130 shares the p-substrate, and a body of its own needs a deep n-well. Every pfet already has its own n-well, which becomes the signal node. |
+| order | second-order sections, and a sixth-order cascade of three (sections 4.3 to 4.5) | fourth order, two biquads at 2.22 and 4.04 MHz with a Q of 2.85 each | The channel needs a fourth-order 1 dB Chebyshev. A sixth-order version follows later. |
+| band | 2 MHz passband with 1 dB ripple, cut-off frequency listed as 2.5 MHz (section 6.2) | 2.16 to 4.16 MHz around 3.0 MHz | The receiver's low IF sets the channel. |
+| capacitor | a linear capacitor, 3.058 to 9.995 pF per differentiator in the sixth-order filter (sections 3.4 and 4.5) | cap_mim_m3_1 at 2 fF/um2, each written as the 2 x 2 array of units that the layout draws, bottom plates on the X side | The MIM is the kit's linear capacitor. Its bottom plate's parasitic sits on the low-impedance X node, away from the second pole. |
+| device sizes | every transistor of the differentiator 2.6 um / 130 nm (section 3.5) | pfet units 6.6 / 0.22 um, nfet units 0.5 / 2 um | The pfet conducts at a usable VGP only with a short channel, and 0.22 um lies clear of the model's bin edges. The long nfet keeps the gate capacitance on Y small. |
+| bias | a reference voltage on the gates (sections 1.2 and 3.4) | beta multiplier with start-up, VL from a native follower, VGP from a two-stage servo on a replica pfet, a well forward bias of 0.26 to 0.29 V over the corners and flat over temperature (bias_trim block bench) | The core current and VGP must hold over process, 0 to 70 C and 1.62 to 1.98 V. |
+| tuning | two ways described, through the supply or a small voltage on the input transistors' gates (section 5.3) | 4-bit static trim of the core current, at most 4.2 % a step | A code set once per die holds over supply and temperature, while a filter tuned by its supply would move with it. |
+| input | current, since the filter is current-mode throughout | 100 uS transconductor, a PMOS pair degenerated with res_high_po and an nfet pair sharing the signal, AC-coupled | The mixer delivers a voltage at any common mode from 0.3 to 1.5 V. |
+| output | current, taken at the drains of output transistors as in the differentiator (section 3.3) | folded cascode mirror with a native common-gate input, into 10 kOhm res_high_po per side | The ADC driver takes a voltage. The common-gate input holds biquad_hi's output at the X level below VL, so the section's output pfets never conduct backwards. |
+| signal form | single-ended, with current inverting circuits for the negative coefficients (sections 4.1 and 4.2) | pseudo-differential, every inversion inside a loop made within each half | The mixer's output is differential. Crossing the halves would invert only the differential mode and leave the common mode with a right-half-plane root. |
+| differentiator's pole | the differentiator is taken as an ideal -βs (section 4.2) | the pole at g_X·g_Y / (C·(g_X + g_Y)) lies near f0 to 2·f0, and each section's output y1 + y2/ρ2 cancels the second differentiator's pole | At the currents that fit 1.2 mW the pole is not far above the band, and left alone it would cost ripple and attenuation at 9 MHz. |
 
-## Conditions
+The bulk-driven second-generation current conveyor filters of *Ultra-Low Voltage Operable Bulk-Driven Second
+Generation Current Conveyor Based Filters with Single-Input and Single-Output* (Tonk and Afzal) were not taken up.
+Their second-order sections realise only low Q values (section 3), and each section here needs a Q of 2.85.
 
-The mixer drives the filter through 1 kOhm per side at 0.9 V common mode unless stated. The benches feed the
-filter from an ideal supply and ideal trim levels, which stand for the chip's supply and test setting. Wire loads
-are estimated on the nets between blocks and on the sections' inner nets, with the n-well junctions and the MIM
-bottom plates.
+## Test conditions
+
+The mixer drives the filter through 1 kOhm per side at 0.9 V common mode unless stated. The benches feed the filter
+from an ideal supply and ideal trim levels, which stand for the chip's supply and test setting. In the schematic,
+wire loads are estimated on the nets between blocks and on the sections' inner nets, with the n-well junctions and
+the MIM bottom plates. The extracted biquad_hi carries the capacitance of its own layout instead.

@@ -8,7 +8,7 @@ BENCH ?= chain
 CORNER ?= typical
 JOBS ?= 2
 
-.PHONY: all test bench signoff layout fit review r1 r2 r3 r4 r5 r6 r7 r9 crossings mismatch plots clean
+.PHONY: all test bench signoff layout model model-trim model-twotone fit review r1 r2 r3 r4 r5 r6 r7 r9 crossings mismatch plots clean
 
 all: test signoff
 
@@ -32,6 +32,23 @@ layout:
 	rm -f build/gds/biquad_hi.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/biquad_hi.tcl </dev/null
 	test -s build/gds/biquad_hi.gds
+
+# the differentiator model, compiled from source; the model benches compile their own copy
+model:
+	mkdir -p build/model
+	openvaf model/bddiff.va -o build/model/bddiff.osdi
+
+# the model's centre at every trim code and its long two-tone record at the five corners, recorded in doc/
+# signoff sim exits 1 on any missed row, so its status is left to doc/model_runs.py, which records failures too
+MODEL_CORNERS := typical,slow_cold,fast_hot,sf_cold,fs_hot
+
+model-trim: layout
+	-signoff sim $(CONFIG) model_trim --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/model-trim
+	PYTHONPATH=. $(PYTHON) doc/model_runs.py --trim build/model-trim
+
+model-twotone: layout
+	-signoff sim $(CONFIG) model_twotone --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/model-twotone
+	PYTHONPATH=. $(PYTHON) doc/model_runs.py --twotone build/model-twotone
 
 # MIM sides of both sections fitted to the reference at typical and code 8
 fit: layout
@@ -84,7 +101,9 @@ mismatch: layout
 	exit $$status
 
 # datasheet plots from fresh runs of the response at five corners and of the noise and two tones at typical
-# TRIM_CSV names a table of corner, code and centre_mhz for the plot of the centre against the trim code.
+# TRIM_CSV is the table of corner, code and centre_mhz for the plot of the centre against the trim code,
+# which make model-trim writes.
+TRIM_CSV ?= doc/model_trim.csv
 # signoff sim exits 1 on any missed row, and IM3 and dynamic range are missed, so its status is ignored here.
 # doc/plots.py fails instead on a bench that printed no figures.
 PLOTS ?= build/plots

@@ -4,6 +4,8 @@ from smidge import bench, measure
 
 from benches import model
 
+RECORD = "centres.csv"
+
 
 def model_trim(corner):
     osdi = model.compile_model(corner.folder)
@@ -15,6 +17,12 @@ def model_trim(corner):
         measured.append(bench.centre_hz(corner, code, corner.temp, corner.vdd))
         print(f"model trim: code {code} model {modelled[-1] / 1e6:.4f} MHz transistors "
               f"{measured[-1] / 1e6:.4f} MHz", flush=True)
+
+    # keep the sweep for make model-trim's record
+    rows = ["code,model_mhz,transistor_mhz"]
+    rows += [f"{code},{ours / 1e6:.5f},{theirs / 1e6:.5f}"
+             for code, (ours, theirs) in enumerate(zip(modelled, measured))]
+    (corner.folder / RECORD).write_text("\n".join(rows) + "\n")
 
     # the step into each code, and the model's error at each
     steps = [100 * (high / low - 1) for low, high in zip(modelled, modelled[1:])]

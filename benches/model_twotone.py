@@ -6,6 +6,7 @@ from benches import model, twotone
 
 LONG_RECORD_S = 200e-6
 STEP_S = 2e-9
+RECORD = "im3.csv"
 
 
 def model_record(corner, osdi, parameters, law, record_s):
@@ -45,6 +46,10 @@ def model_twotone(corner):
         tones = measure.tone_amplitudes(time, out, twotone.TONES_HZ, t_start=twotone.SETTLE_S)
         print(f"model two tones: {record_s * 1e6:g} us record, tones {tones[0] * 1e6:.3f} and "
               f"{tones[1] * 1e6:.3f} uA at the output, IM3 {figures[name]:.2f} dBc", flush=True)
+    # keep the figures for make model-twotone's record
+    (corner.folder / RECORD).write_text(
+        "code,model_long_dbc,model_short_dbc,transistor_dbc\n"
+        f"{code},{figures['long']:.2f},{figures['short']:.2f},{transistors:.2f}\n")
     bench.report(im3_dbc=figures["long"], im3_short_dbc=figures["short"],
                  transistor_im3_dbc=transistors, transistor_im3_upper_dbc=upper,
                  im3_difference_db=figures["long"] - transistors, trim_code=code)

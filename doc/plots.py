@@ -291,7 +291,7 @@ def plot_trim(table, output, label):
     centres = defaultdict(dict)
     try:
         with open(table, newline="") as handle:
-            for row in csv.DictReader(handle):
+            for row in csv.DictReader(line for line in handle if not line.startswith("#")):
                 centres[row["corner"]][int(row["code"])] = float(row["centre_mhz"])
     except (OSError, KeyError, ValueError, TypeError) as error:
         raise PlotError(f"{table}: can't read corner, code and centre_mhz: {error}") from None

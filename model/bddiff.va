@@ -18,16 +18,20 @@ module bddiff(x, y, o1, o2, o3);
     // MIM between X and Y
     parameter real c = 0 from [0:inf);
 
-    // output copies of Y: transconductance, output conductance, well to drain capacitance
+    // output copies of Y: transconductance, output conductance, and the capacitance between the
+    // Y node and the copy's output seen from each side, which differ in a charge-based device model
     parameter real gm1 = 0;
     parameter real gm2 = 0;
     parameter real gm3 = 0;
     parameter real go1 = 0 from [0:inf);
     parameter real go2 = 0 from [0:inf);
     parameter real go3 = 0 from [0:inf);
-    parameter real cm1 = 0;
-    parameter real cm2 = 0;
-    parameter real cm3 = 0;
+    parameter real cf1 = 0;
+    parameter real cf2 = 0;
+    parameter real cf3 = 0;
+    parameter real cr1 = 0;
+    parameter real cr2 = 0;
+    parameter real cr3 = 0;
 
     // large swings: the gate-driven nfet's share of the slope, and the slope voltages of the
     // nfet and of the well-driven pfet
@@ -51,8 +55,9 @@ module bddiff(x, y, o1, o2, o3);
         I(o1) <+ gm1 * sy + go1 * V(o1);
         I(o2) <+ gm2 * sy + go2 * V(o2);
         I(o3) <+ gm3 * sy + go3 * V(o3);
-        I(y, o1) <+ cm1 * ddt(V(y, o1));
-        I(y, o2) <+ cm2 * ddt(V(y, o2));
-        I(y, o3) <+ cm3 * ddt(V(y, o3));
+        I(o1) <+ cf1 * ddt(V(o1) - V(y));
+        I(o2) <+ cf2 * ddt(V(o2) - V(y));
+        I(o3) <+ cf3 * ddt(V(o3) - V(y));
+        I(y) <+ cr1 * ddt(V(y) - V(o1)) + cr2 * ddt(V(y) - V(o2)) + cr3 * ddt(V(y) - V(o3));
     end
 endmodule

@@ -98,8 +98,9 @@ def fit(freq, matrix, go_ratio):
 
     matrix[drive, sensed, frequency] is the current into each held node per
     volt on the driven node, with every other node held. Each copy's
-    transconductance and well to drain capacitance come from its Y node's
-    column, and its output conductance is go_ratio times its transconductance.
+    transconductance and well to drain capacitance come from driving its Y
+    node, its drain to well capacitance from driving its output, and its
+    output conductance is go_ratio times its transconductance.
     What is left on a node, the pairs and the rest of its capacitance, goes to
     the instance that owns it as X or Y. Returns the parameters by instance and
     the largest admittance at 3 MHz that no instance carries, relative to the
@@ -121,7 +122,7 @@ def fit(freq, matrix, go_ratio):
     for name, x, y, outputs in instances():
         values = {"gx": 0.0, "cx": 0.0, "gy": 0.0, "cy": 0.0, "c": 0.0}
         for number in range(1, COPIES + 1):
-            values.update({f"gm{number}": 0.0, f"go{number}": 0.0, f"cm{number}": 0.0})
+            values.update({f"gm{number}": 0.0, f"go{number}": 0.0, f"cf{number}": 0.0, f"cr{number}": 0.0})
         if x is not None:
             mim = -(capacitance[index[x], index[y]] + capacitance[index[y], index[x]]) / 2
             values["c"] = mim
@@ -130,11 +131,13 @@ def fit(freq, matrix, go_ratio):
             carried |= {(x, y), (y, x)}
         for number, output in enumerate(outputs, start=1):
             gm = conductance[index[y], index[output]]
-            cm = -capacitance[index[y], index[output]]
-            values.update({f"gm{number}": gm, f"go{number}": go_ratio * gm, f"cm{number}": cm})
+            forward = -capacitance[index[y], index[output]]
+            reverse = -capacitance[index[output], index[y]]
+            values.update({f"gm{number}": gm, f"go{number}": go_ratio * gm, f"cf{number}": forward,
+                           f"cr{number}": reverse})
             self_g[output] -= go_ratio * gm
-            self_c[output] -= cm
-            self_c[y] -= cm
+            self_c[output] -= forward
+            self_c[y] -= reverse
             carried |= {(y, output), (output, y)}
         found[name] = values
 

@@ -23,8 +23,10 @@ def known_parameters():
                           c=(2000 - 150 * number) * 1e-15)
         for copy in range(1, model.COPIES + 1):
             gm = (100 + 31 * copy + 5 * number) * 1e-6 if copy <= len(outputs) else 0.0
+            used = copy <= len(outputs)
             values.update({f"gm{copy}": gm, f"go{copy}": GO_RATIO * gm,
-                           f"cm{copy}": (40 + copy) * 1e-15 if copy <= len(outputs) else 0.0})
+                           f"cf{copy}": (40 + copy) * 1e-15 if used else 0.0,
+                           f"cr{copy}": (25 + 2 * copy) * 1e-15 if used else 0.0})
         found[name] = values
     return found
 
@@ -55,7 +57,10 @@ def assemble(parameters):
         for copy, output in enumerate(outputs, start=1):
             stamp(conductance, y, output, values[f"gm{copy}"])
             stamp(conductance, output, output, values[f"go{copy}"])
-            cap(y, output, values[f"cm{copy}"])
+            stamp(capacitance, output, output, values[f"cf{copy}"])
+            stamp(capacitance, y, output, -values[f"cf{copy}"])
+            stamp(capacitance, y, y, values[f"cr{copy}"])
+            stamp(capacitance, output, y, -values[f"cr{copy}"])
     omega = 2 * math.pi * FREQ
     return conductance[:, :, None] + 1j * omega[None, None, :] * capacitance[:, :, None]
 
@@ -164,7 +169,7 @@ def differentiator_deck(osdi):
     """One module as a differentiator: AC current into X, Y's copy into a 0 V source."""
     return "\n".join([
         "Differentiator module",
-        ".model one bddiff gx=80u cx=0.5p gy=100u cy=0.3p c=2p gm1=200u go1=10u cm1=0 "
+        ".model one bddiff gx=80u cx=0.5p gy=100u cy=0.3p c=2p gm1=200u go1=10u "
         "share=0.7 vn=0.55 vp=0.13",
         "n1 x y o 0 0 one",
         "iin 0 x dc 0 ac 1",

@@ -541,3 +541,16 @@ corner named, on the extracted layout unless the schematic is named.
   dB and width 2.51 MHz at typical, chain gain -0.42 dB, damping 0.212 to 0.215, and the section alone peaks
   within its row at slow_cold. The worst mismatch sample at slow_cold reads 2.22 dB, against 2.36 on the
   schematic.
+
+## Differentiator model
+
+- **Couplings taken as plain capacitors put the model's centre 1.1 to 1.5 % high.** The first fit carried each
+  copy's coupling between its Y node and its output as one capacitor, read from driving the Y node (6.25 fF a
+  unit, the pfet's well to drain junction with the nfet's gate to drain overlap). Driving the output reads only
+  3.85 fF a unit back at the Y node, because the kit's charge-based MOS model is not reciprocal. With the larger
+  value both ways the model's centre read 1.28 % above the transistors at typical and 1.12 to 1.45 % at the other
+  four corners (`signoff sim signoff/smidge.toml model --corner typical` and at the four others, commit b68335e).
+  Solved in Python, the measured admittance matrix itself gives 3.0084 MHz against the transistors' 3.0095 MHz at
+  typical, so the fault lay in the model's form, not in the fit. Each copy now carries its forward and reverse
+  capacitance apart (`cf` and `cr` in the module), and the model lies within 0.14 to 0.20 % at the five corners
+  (commit a41c1c2).

@@ -134,20 +134,8 @@ def fitted(corner, code, temp, vdd):
 
 
 def model_deck(title, osdi, parameters, law, temp, stimulus, control):
-    return "\n".join([
-        title,
-        f".temp {temp:g}",
-        model.netlist(parameters, law),
-        stimulus,
-        ".control",
-        f"pre_osdi {osdi}",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "option numdgt=10",
-        control,
-        ".endc",
-        ".end",
-        ""])
+    return bench.control_deck(title, f".temp {temp:g}", model.netlist(parameters, law) + stimulus,
+                              f"pre_osdi {osdi}\n{control}")
 
 
 def model_response(corner, osdi, parameters, law, temp):

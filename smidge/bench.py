@@ -64,18 +64,7 @@ class Corner:
 
     def wrap(self, title, temp, vdd, body, control):
         """A deck of body and control lines at the corner's models, temperature and supply."""
-        return "\n".join([
-            title,
-            self.models(temp, vdd),
-            body,
-            ".control",
-            "set num_threads=1",
-            "set wr_vecnames",
-            "option numdgt=10",
-            control,
-            ".endc",
-            ".end",
-            ""])
+        return control_deck(title, self.models(temp, vdd), body, control)
 
     def deck(self, title, code, temp, vdd, stimulus, control, sensed=False):
         top = sensed_top(self.top.read_text(), self.top) if sensed else f".include {self.top}"
@@ -114,6 +103,22 @@ class Corner:
 
     def run(self, title, code, temp, vdd, stimulus, control, sensed=False):
         return self.run_deck(self.deck(title, code, temp, vdd, stimulus, control, sensed))
+
+
+def control_deck(title, head, body, control):
+    """A deck that runs its control lines on one thread and writes named, full-precision vectors."""
+    return "\n".join([
+        title,
+        head,
+        body,
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "option numdgt=10",
+        control,
+        ".endc",
+        ".end",
+        ""])
 
 
 def _instances(lines, block):

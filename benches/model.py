@@ -130,7 +130,7 @@ def fitted(corner, code, temp, vdd):
         print(f"model fit: {name} " + " ".join(
             f"{key}={value * (1e15 if key.startswith('c') else 1e6):.2f}" for key, value in values.items()
             if value), flush=True)
-    return parameters, law
+    return parameters, law, unit_gm
 
 
 def model_deck(title, osdi, parameters, law, temp, stimulus, control):
@@ -153,11 +153,15 @@ def centre_against_transistors(corner):
 
     # both filters at the corner's supply and temperature, at the same code
     transistors = bench.centre_hz(corner, code, corner.temp, corner.vdd)
-    parameters, law = fitted(corner, code, corner.temp, corner.vdd)
+    parameters, law, unit_gm = fitted(corner, code, corner.temp, corner.vdd)
     freq, h = model_response(corner, osdi, parameters, law, corner.temp)
     centre = measure.centre(freq, measure.db(h))
+
+    # each section's copy into X2 in units, which sets its pole product
     bench.report(f0_error_pct=100 * abs(centre / transistors - 1), f0_mhz=centre / 1e6,
-                 transistor_f0_mhz=transistors / 1e6, trim_code=code)
+                 transistor_f0_mhz=transistors / 1e6, trim_code=code,
+                 lo_x2_copy_units=parameters["lo_d1"]["gm1"] / unit_gm,
+                 hi_x2_copy_units=parameters["hi_d1"]["gm1"] / unit_gm)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ def model_trim(corner):
     osdi = model.compile_model(corner.folder)
     modelled, measured = [], []
     for code in range(bench.CODES):
-        parameters, law = model.fitted(corner, code, corner.temp, corner.vdd)
+        parameters, law, _ = model.fitted(corner, code, corner.temp, corner.vdd)
         freq, h = model.model_response(corner, osdi, parameters, law, corner.temp)
         modelled.append(measure.centre(freq, measure.db(h)))
         measured.append(bench.centre_hz(corner, code, corner.temp, corner.vdd))

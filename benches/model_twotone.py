@@ -38,7 +38,7 @@ def model_twotone(corner):
     upper = measure.im3_dbc(time, signals["upper"], *twotone.TONES_HZ, t_start=twotone.SETTLE_S)
 
     # the model's short and long records at the same code
-    parameters, law = model.fitted(corner, code, corner.temp, corner.vdd)
+    parameters, law, _ = model.fitted(corner, code, corner.temp, corner.vdd)
     figures = {}
     for name, record_s in (("short", twotone.RECORD_S), ("long", LONG_RECORD_S)):
         time, out = model_record(corner, osdi, parameters, law, record_s)

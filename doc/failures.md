@@ -554,3 +554,16 @@ corner named, on the extracted layout unless the schematic is named.
   typical, so the fault lay in the model's form, not in the fit. Each copy now carries its forward and reverse
   capacitance apart (`cf` and `cr` in the module), and the model lies within 0.14 to 0.20 % at the five corners
   (commit a41c1c2).
+
+## Planted faults
+
+Two circuit slips and one layout slip are planted as patches under `tests/faults/`, which `signoff run` applies to
+a copy of the project. Each patch's header gives its figures with and without it. The dropped digit in biquad_lo's
+copy into X2 (n=3 for n=13) leaves the filter with a single peak, which the trim centres, and fails the function
+row at every corner (10.2 to 17.9 dB against -4 to 2 dB). The model carries it: the model bench's fitted copy into
+X2 reads 3 units instead of 13 at typical (`lo_x2_copy_units`, `signoff sim signoff/smidge.toml model --corner
+typical` on a patched copy of commit 36bd3ea), and the trim search then picks code 1, where the model's centre
+still lies within 0.002 % of the transistors'. The response bench cannot judge that filter, because it finds one
+passband maximum and stops with an error, so the fault is aimed at the chain bench. The out stage's p booster
+wired as a diode leaves the stage's current gain at 0.990 and fails the out stage's input impedance row at every
+corner (3575 to 4227 Ohm against 300 Ohm). The layout slip, biquad_hi's Z well keyed to Y2, fails LVS.

@@ -56,12 +56,15 @@ def text(numbers):
     return one(low) if math.isclose(low, high) else f"{one(low)} to {one(high)}"
 
 
-def model_figures(values, root):
-    """The model's column: its centre error, its largest trim step and its long two-tone IM3."""
+def model_figures(root, spec_runs):
+    """The model's column: its centre, its largest trim step and its long two-tone IM3."""
     found = {}
     for corner in CORNERS:
-        if ("model_centre", corner) in values:
-            found["model_centre", corner] = f"{text(values['model_centre', corner])} (model against extracted)"
+        log = Path(spec_runs) / "model" / corner / "command.log"
+        centres = [line.split("=")[1] for line in log.read_text().splitlines() if line.startswith("f0_mhz =")]
+        if len(centres) != 1:
+            raise SystemExit(f"{log}: expected one f0_mhz line")
+        found["centre_frequency", corner] = f"{float(centres[0]):.4g}"
     trim = root / "doc" / "model_trim.csv"
     if trim.is_file():
         centres = defaultdict(dict)
@@ -78,22 +81,22 @@ def model_figures(values, root):
     return found
 
 
-def tables(root, runs, stamp):
+def tables(root, runs, spec_runs, stamp):
     values = measured(runs)
     schematic = {(row["row"], row["corner"]): row["value"] for row in
                  uncommented(root / "doc" / "results_schematic.csv")}
-    model = model_figures(values, root)
+    model = model_figures(root, spec_runs)
     lines = [BEGIN, "",
              f"The extracted column is `signoff run` on each configuration, {stamp}, with biquad_hi extracted "
              "and every other block a schematic. The schematic column is the run on commit 5f81e76 before "
              "biquad_hi was drawn, with estimated loads in both sections, where it was recorded. The model column "
-             "is the model bench in the same run, and `doc/model_runs.md` for the trim sweep and the two-tone "
-             "record. A blank cell was not run there.", ""]
+             "is the model's centre from the model bench in the same run, at the corner's own supply and temperature, "
+             "and `doc/model_runs.md` for the trim sweep and the two-tone record. A blank cell was not run there, "
+             "and a row that is not judged at a corner is left out of its table.", ""]
     for corner in CORNERS:
         lines += [f"### {corner}", "", "| row | limit | extracted | schematic | model |", "|---|---|---|---|---|"]
         for spec in rows(root):
-            held = spec.get("corners", spec["config_corners"])
-            if corner not in held and (spec["name"], corner) not in values:
+            if (spec["name"], corner) not in values:
                 continue
             cells = [text(values.get((spec["name"], corner), [])), schematic.get((spec["name"], corner), ""),
                      model.get((spec["name"], corner), "")]
@@ -106,6 +109,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the datasheet's results tables from a sign-off run.")
     parser.add_argument("values", nargs="+", help="spec/values.csv of each configuration's signoff run")
     parser.add_argument("--stamp", required=True, help="date and commit of the run")
+    parser.add_argument("--spec-runs", default="build/signoff/smidge/spec",
+                        help="the run folders of the models configuration, for the model bench's log")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     args = parser.parse_args(argv)
     root = Path(__file__).resolve().parent.parent
@@ -116,7 +121,7 @@ def main(argv=None):
     head, rest = content.split(BEGIN)
     _, tail = rest.split(END)
     print(f"writing the results tables into {sheet}", flush=True)
-    sheet.write_text(head + "\n".join(tables(root, args.values, args.stamp)) + tail)
+    sheet.write_text(head + "\n".join(tables(root, args.values, args.spec_runs, args.stamp)) + tail)
 
 
 if __name__ == "__main__":

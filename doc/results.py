@@ -91,8 +91,9 @@ def tables(root, runs, spec_runs, stamp):
              "and every other block a schematic. The schematic column is the run on commit 5f81e76 before "
              "biquad_hi was drawn, with estimated loads in both sections, where it was recorded. The model column "
              "is the model's centre from the model bench in the same run, at the corner's own supply and temperature, "
-             "and `doc/model_runs.md` for the trim sweep and the two-tone record. A blank cell was not run there, "
-             "and a row that is not judged at a corner is left out of its table.", ""]
+             "and `doc/model_runs.md` for the trim sweep and the two-tone record. A blank schematic cell was not "
+             "recorded in that run, a blank model cell is a figure that the model does not stand in for, and a row "
+             "that is not judged at a corner is left out of its table.", ""]
     for corner in CORNERS:
         lines += [f"### {corner}", "", "| row | limit | extracted | schematic | model |", "|---|---|---|---|---|"]
         for spec in rows(root):

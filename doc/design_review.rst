@@ -62,7 +62,9 @@ First review
      - serious
      - Not fixed. Both sections are driven far past their quiescent current by the test tones.
      - ``make r6`` (twotone): -25.3 dBc at the load, -24.0 dBc at biquad_lo's output node and -25.5 dBc at
-       biquad_hi's (typical). Listed as pending.
+       biquad_hi's (typical). Listed as pending. ``make model-twotone`` (model, 200 us, commit a41c1c2) gives the
+       same IM3 as the model's 25 us record, 3.6 to 4.7 dB below the extracted transistors at the five corners
+       (``doc/model_runs.md``), so the model is not used for this figure.
    * - R7
      - Noise, IM3 and power do not close together.
      - serious

@@ -8,7 +8,7 @@ BENCH ?= chain
 CORNER ?= typical
 JOBS ?= 2
 
-.PHONY: all test bench signoff layout model model-trim model-twotone fit review r1 r2 r3 r4 r5 r6 r7 r9 crossings mismatch plots clean
+.PHONY: all test bench signoff layout model model-trim model-twotone fit review r1 r2 r3 r4 r5 r6 r7 r9 crossings mismatch merit plots clean
 
 all: test signoff
 
@@ -99,6 +99,19 @@ mismatch: layout
 	echo "largest ripple samples (dB):"; \
 	grep '^ripple_mismatch,' build/mismatch/spec/values.csv | sort -t, -k3 -g | tail -n 5; \
 	exit $$status
+
+# IM3 against dynamic range at typical and slow_cold, with the core of both sections scaled by 2 and 3, and the
+# line model at typical: the merit table of the failure notes, the datasheet's price and doc/line_model.txt
+# signoff sim exits 1 because IM3 and dynamic range are missed, so doc/merit.py judges the runs instead.
+MERIT ?= build/merit
+STAMP := $(shell date +%F) on commit $(shell git describe --always --dirty)
+
+merit: layout
+	-signoff sim $(CONFIG) twotone noise power scale --corner typical,slow_cold --samples 0 -j $(JOBS) --out $(MERIT)/runs
+	signoff sim $(CONFIG) line --corner typical --samples 0 --out $(MERIT)/line
+	PYTHONPATH=. $(PYTHON) doc/merit.py $(MERIT)/runs --line $(MERIT)/line --stamp "$(STAMP)"
+	PYTHONPATH=. $(PYTHON) doc/line_model.py $(MERIT)/line --noise $(MERIT)/runs --twotone $(MERIT)/runs \
+	  --power $(MERIT)/runs --stamp "$(STAMP)" --write doc/line_model.txt
 
 # datasheet plots from fresh runs of the response at five corners and of the noise and two tones at typical
 # TRIM_CSV is the table of corner, code and centre_mhz for the plot of the centre against the trim code,

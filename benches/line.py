@@ -7,8 +7,9 @@ import numpy as np
 
 from smidge import bench, spice
 
-# nets of the positive half that the model solves; everything else is AC ground
-HALVES = ("xdut.xlo.xp.", "xdut.xhi.xp.")
+# nets of the positive half that the model solves, by schematic path; everything else is AC ground
+BLOCKS = {"biquad_lo": "xdut.xlo", "biquad_hi": "xdut.xhi"}
+HALVES = tuple(f"{prefix}.xp." for prefix in BLOCKS.values())
 PORTS = ("xdut.gp", "xdut.lp", "xdut.hp")
 HELD = ("gp", "gn", "hp", "hn")
 
@@ -84,7 +85,7 @@ def flatten(library, name, prefix, nets, scope, devices, capacitors):
                     for key, text in (word.split("=", 1) for word in words[1:] if "=" in word)}
         if words[0][0].lower() == "c":
             capacitors.append({"path": path, "vector": f"@c.{path}[capacitance]",
-                               "nets": [net(word) for word in plain[:2]]})
+                               "nets": [net(word) for word in plain[:2]], "mim": False})
             continue
         if words[0][0].lower() != "x":
             continue
@@ -93,19 +94,127 @@ def flatten(library, name, prefix, nets, scope, devices, capacitors):
         if model in library:
             flatten(library, model, path, terminals, dict(settings), devices, capacitors)
         elif "fet" in model:
-            devices.append({"path": path, "model": model, "nets": terminals,
-                            "units": scope.get("n"), "sizes": {key: settings[key] for key in SIZES}})
+            devices.append({"path": path, "model": model, "nets": terminals, "units": scope.get("n"),
+                            "fingers": 1, "sizes": {key: settings[key] for key in SIZES if key in settings}})
         elif "cap_mim" in model:
             capacitors.append({"path": path, "vector": f"@c.{path}.c1[capacitance]",
-                               "nets": terminals})
+                               "nets": terminals, "mim": True})
+
+
+def drawn(library, block):
+    """Whether a block's subcircuit holds the kit's transistors itself, as an extraction does."""
+    for words in library[block]["body"]:
+        plain = [word for word in words[1:] if "=" not in word]
+        if words[0][0].lower() == "x" and plain and "fet" in plain[-1].lower() and plain[-1].lower() not in library:
+            return True
+    return False
+
+
+def regroup(corner, prefix, devices, capacitors, schematic_devices, schematic_capacitors):
+    """A drawn block's devices and MIM units given back their schematic names.
+
+    Each device of the positive half keeps one finger of the extraction, drawn the same way round,
+    whose operating point stands for all its fingers (they share every net and size). The mirrored
+    half draws its nfets the other way round, so its devices are only counted. Parasitic capacitors
+    keep their own names. Returns the devices, the capacitors, and the owning pair of every finger
+    of both halves, for the noise shares.
+    """
+    inside = prefix + "."
+    nets = {net for item in schematic_devices + schematic_capacitors for net in item["nets"]}
+    names = {corner.net(net): net for net in nets}
+
+    def rename(net):
+        if not net.startswith(inside):
+            return net
+        if net not in names:
+            raise spice.SimulationError(f"extracted net {net} has no schematic name")
+        return names[net]
+
+    # fingers by schematic device, matched on model, gate, body and drain and source either way round
+    wanted = {}
+    for device in schematic_devices:
+        drain, gate, source, body = device["nets"]
+        key = (device["model"], gate, body, frozenset((drain, source)))
+        if key in wanted:
+            raise spice.SimulationError(f"{device['path']} and {wanted[key]['path']} share every net")
+        wanted[key] = {**device, "instances": []}
+    kept, owners = [], {}
+    for device in devices:
+        if not device["path"].startswith(inside):
+            kept.append(device)
+            continue
+        drain, gate, source, body = (rename(net) for net in device["nets"])
+        match = wanted.get((device["model"], gate, body, frozenset((drain, source))))
+        if match is None:
+            raise spice.SimulationError(f"extracted {device['path']} matches no schematic device")
+        match["instances"].append((device, drain == match["nets"][0]))
+        owners[device["path"]] = match["path"].rsplit(".", 1)[0]
+    for match in wanted.values():
+        fingers = len(match["instances"])
+        if fingers != round(match["sizes"].get("nf", 1)):
+            raise spice.SimulationError(f"{match['path']}: {fingers} extracted fingers, "
+                                        f"{match['sizes'].get('nf', 1):g} in the schematic")
+
+        # the model solves the positive half only, so only its devices need an operating point
+        if not match["path"].startswith(HALVES):
+            continue
+        upright = [device for device, same_way in match["instances"] if same_way]
+        if not upright:
+            raise spice.SimulationError(f"{match['path']}: every extracted finger is drawn the other way round")
+        kept.append({"path": match["path"], "model": match["model"], "nets": match["nets"],
+                     "units": match["units"], "fingers": fingers, "sizes": upright[0]["sizes"],
+                     "instance": upright[0]["path"]})
+
+    # MIM units take the names of the schematic's units on the same nets, in order
+    units = {}
+    for cap in schematic_capacitors:
+        units.setdefault(frozenset(cap["nets"]), []).append(cap["path"])
+    found = []
+    for cap in capacitors:
+        if not cap["path"].startswith(inside):
+            found.append(cap)
+            continue
+        nets = [rename(net) for net in cap["nets"]]
+        path = cap["path"]
+        if cap["mim"]:
+            free = units.get(frozenset(nets), [])
+            if free:
+                path = free.pop(0)
+            elif any(net.startswith(inside) for net in nets):
+                raise spice.SimulationError(f"extracted MIM {cap['path']} matches no schematic unit")
+        found.append({**cap, "path": path, "nets": nets})
+    left = [path for paths in units.values() for path in paths]
+    if left:
+        raise spice.SimulationError(f"schematic MIM units without an extracted one: {', '.join(left)}")
+    return kept, found, owners
 
 
 def circuit(corner):
-    """Devices and capacitors that touch the model's nets."""
-    library = cells(corner.netlist.read_text() + "\n" + bench.TOP.read_text())
+    """Devices and capacitors that touch the model's nets, named as in the schematic.
+
+    A drawn block comes back from extraction flat, so its fingers and MIM units are matched to
+    the schematic's, read from design/, and the simulator's names are kept for the vectors.
+    """
+    text = corner.netlist.read_text() + "\n" + bench.TOP.read_text()
+    library = cells(text)
     devices, capacitors = [], []
     top = ["vdd", "0", "inp", "inn", "outp", "outn", "t0", "t1", "t2", "t3"]
     flatten(library, "smidge", "xdut", top, {}, devices, capacitors)
+    extracted = [block for block in BLOCKS if drawn(library, block)]
+    owners = {}
+    if extracted:
+        schematics = "\n".join((bench.ROOT / "design" / f"{block}.sp").read_text() for block in extracted)
+        schematic_devices, schematic_capacitors = [], []
+        flatten(cells(text + "\n" + schematics), "smidge", "xdut", top, {}, schematic_devices,
+                schematic_capacitors)
+        for block in extracted:
+            prefix = BLOCKS[block]
+            inside = prefix + "."
+            devices, capacitors, found = regroup(
+                corner, prefix, devices, capacitors,
+                [device for device in schematic_devices if device["path"].startswith(inside)],
+                [cap for cap in schematic_capacitors if cap["path"].startswith(inside) and cap["mim"]])
+            owners.update(found)
 
     def signal(net):
         return net.startswith(HALVES) or net in PORTS
@@ -115,8 +224,8 @@ def circuit(corner):
     nodes = sorted({net for device in devices for net in device["nets"] if signal(net)} |
                    {net for cap in capacitors for net in cap["nets"] if signal(net)})
     for device in devices:
-        device["vector"] = f"@m.{device['path']}.m{device['model']}"
-    return nodes, devices, capacitors
+        device["vector"] = f"@m.{device.pop('instance', device['path'])}.m{device['model']}"
+    return nodes, devices, capacitors, extracted, owners
 
 
 def mirror(net):
@@ -134,7 +243,7 @@ def operating_point(corner, code, nodes, devices, capacitors):
     lines = ["op", AC_SWEEP, "let load = v(outp) - v(outn)"]
     names = ["load"]
     for index, node in enumerate(nodes):
-        lines.append(f"let n{index} = v({node})")
+        lines.append(f"let n{index} = v({corner.net(node)})")
         names.append(f"n{index}")
     lines += ["wrdata ac.txt " + " ".join(names), "setplot op1"]
     for index, device in enumerate(devices):
@@ -177,7 +286,7 @@ def two_tones(corner, code, nodes, scale):
     names = ["load"]
     lines.append("let load = v(outp) - v(outn)")
     for index, node in enumerate(nodes):
-        lines.append(f"let n{index} = v({node}) - v({mirror(node)})")
+        lines.append(f"let n{index} = v({corner.net(node)}) - v({corner.net(mirror(node))})")
         names.append(f"n{index}")
     lines.append("wrdata tran.txt " + " ".join(names))
     folder, _ = corner.run("Line model two tones", code, corner.temp, corner.vdd,
@@ -258,9 +367,9 @@ def boundary(corner, code, levels):
 
 def line(corner):
     code = bench.search(corner)
-    nodes, devices, capacitors = circuit(corner)
-    print(f"line model: {len(nodes)} nodes, {len(devices)} devices, {len(capacitors)} capacitors",
-          flush=True)
+    nodes, devices, capacitors, extracted, owners = circuit(corner)
+    print(f"line model: {len(nodes)} nodes, {len(devices)} devices, {len(capacitors)} capacitors, "
+          f"{', '.join(extracted) or 'no block'} extracted", flush=True)
 
     ac_folder, levels, ac = operating_point(corner, code, nodes, devices, capacitors)
     boundary_folder = boundary(corner, code, levels)
@@ -280,6 +389,7 @@ def line(corner):
     print(f"line model: replica slopes within {100 * worst:.3f} % of the devices' own", flush=True)
 
     data = {"corner": corner.name, "code": code, "temp": corner.temp, "vdd": corner.vdd,
+            "extracted": extracted, "owners": owners,
             "vl": levels["vl"], "vgp": levels["vgp"], "nodes": nodes, "devices": devices, "capacitors": capacitors,
             "tones_hz": TONES_HZ, "tone_amps": TONE_AMPS,
             "ac": str(ac_folder / "ac.txt"), "tran": {str(scale): str(folder / "tran.txt") for scale, folder in zip(TONE_SCALES, tran_folders)},

@@ -7,6 +7,7 @@ import math
 import re
 import shlex
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +32,7 @@ FIT_DEGREE = 5
 TERMS = [(i, total - i) for total in range(FIT_DEGREE + 1) for i in range(total + 1)]
 SUPPLY_V = 1.8
 MAX_NEWTON = 40
+TWINS = (("xdut.gp", "xdut.gn"), ("xdut.lp", "xdut.ln"), ("xdut.hp", "xdut.hn"))
 
 
 # Device stamps
@@ -113,11 +115,12 @@ class Circuit:
                 "g": conductance, "c": capacitance, "read_units": device["units"],
                 "poly": taylor(sweep, device["sweep_column"]),
                 "noise": (np.array(noise["freq"]), np.array(noise["density"]) ** 2),
-                "current": abs(device["op"]["id"]), "extra": 1.0})
+                "current": abs(device["op"]["id"]), "fingers": device.get("fingers", 1), "extra": 1.0})
         # a MIM written as unit instances (xc0 to xc3) is one capacitor here
         self.capacitors = {}
         for cap in data["capacitors"]:
-            name = re.sub(r"\d$", "", cap["path"]) if cap["vector"].endswith(".c1[capacitance]") else cap["path"]
+            name = re.sub(r"\d$", "", cap["path"]) if cap.get("mim", cap["vector"].endswith(".c1[capacitance]")) \
+                else cap["path"]
             entry = self.capacitors.setdefault(name, {"nets": list(cap["nets"]), "farads": 0.0})
             if entry["nets"] != list(cap["nets"]):
                 raise ValueError(f"{cap['path']}: a unit of {name} on other nets")
@@ -130,7 +133,8 @@ class Circuit:
                 self.load = table[:, 3]
 
     def factor(self, device):
-        return self.units[device["pair"]] / device["read_units"] * device["extra"]
+        """Weight of a device's own figures: a drawn device reads one finger of its pair."""
+        return self.units[device["pair"]] / device["read_units"] * device["fingers"] * device["extra"]
 
     def core_amps(self):
         """Supply current of the core, both halves, from each pair's nfet."""
@@ -140,10 +144,21 @@ class Circuit:
     def index(self, net):
         return self.nodes.index(net) if net in self.nodes else None
 
+    def twin(self, net):
+        """The node whose negative-half twin net is, or None."""
+        for positive, negative in TWINS:
+            if net == negative:
+                return self.index(positive)
+        return self.index(net.replace(".xn.", ".xp.")) if ".xn." in net else None
+
     def matrices(self):
-        """Node conductance and capacitance matrices of the devices and capacitors."""
+        """Node conductance and capacitance matrices, and the capacitance that crosses to the other half.
+
+        The last is added in the differential mode, where the twin swings the other way, and taken
+        away in the common mode.
+        """
         size = len(self.nodes)
-        conductance, capacitance = np.zeros((size, size)), np.zeros((size, size))
+        conductance, capacitance, crossing = np.zeros((size, size)), np.zeros((size, size)), np.zeros((size, size))
         for device in self.devices:
             factor = self.factor(device)
             places = [self.index(net) for net in device["nets"]]
@@ -160,7 +175,12 @@ class Circuit:
             if None not in places:
                 capacitance[places[0], places[1]] -= cap["farads"]
                 capacitance[places[1], places[0]] -= cap["farads"]
-        return conductance, capacitance
+                continue
+            twins = [self.twin(net) for net in cap["nets"]]
+            for own, other in ((places[0], twins[1]), (places[1], twins[0])):
+                if own is not None and other is not None:
+                    crossing[own, other] += cap["farads"]
+        return conductance, capacitance, crossing
 
     def boundary_at(self, mode, net, freq):
         """Admittance of a block around the sections, or the load's volts per volt, at freq."""
@@ -172,7 +192,8 @@ class Circuit:
 
     def admittance(self, freq, mode="dm", matrices=None):
         """Node admittance matrix at freq (a negative one gives the conjugate)."""
-        conductance, capacitance = matrices or self.matrices()
+        conductance, capacitance, crossing = matrices or self.matrices()
+        capacitance = capacitance + (crossing if mode == "dm" else -crossing)
         matrix = conductance + 2j * np.pi * abs(freq) * capacitance
         for net in ("xdut.gp", "xdut.hp"):
             matrix[self.index(net), self.index(net)] += self.boundary_at(mode, net, abs(freq))
@@ -373,7 +394,7 @@ def move_input(circuit, section, role):
 
 
 def fit_outputs(circuit, section, largest=16):
-    """Output copy units whose sum of Y1 and Y2 copies best keeps the refitted first cut's shape."""
+    """Output copy units whose sum of Y1 and Y2 copies best keeps the refitted design's shape."""
     volts = circuit.response(SWEEP_HZ)
     y1, y2 = (volts[:, circuit.index(pair(section, node))] for node in ("y1", "y2"))
     best = None
@@ -381,7 +402,7 @@ def fit_outputs(circuit, section, largest=16):
         for ow2 in range(largest + 1):
             if ow1 + ow2 == 0:
                 continue
-            ratio = np.abs((ow1 * y1 + ow2 * y2) / circuit.first_shape[section])
+            ratio = np.abs((ow1 * y1 + ow2 * y2) / circuit.built_shape[section])
             spread = float(np.max(np.abs(np.log(ratio / np.median(ratio)))))
             if best is None or spread < best[0] - 1e-9:
                 best = (spread, ow1, ow2)
@@ -430,6 +451,19 @@ def level_to_hi(circuit):
     circuit.held_sections = ("hi",)
 
 
+def scale_core(scale):
+    """Each section as scale copies of itself, its pairs and every capacitor inside it, which keeps the transfer."""
+    def change(circuit):
+        for device in circuit.devices:
+            device["extra"] *= scale
+        for name, cap in circuit.capacitors.items():
+            if name.startswith(tuple(f"xdut.x{section}." for section in SECTIONS)):
+                cap["farads"] *= scale
+        circuit.scale = scale
+        circuit.held_sections = ()
+    return change
+
+
 def c_product_in_z(circuit):
     for section in SECTIONS:
         for name, units in (("xo12", 7), ("xzo", 15), ("xob", 3)):
@@ -438,7 +472,7 @@ def c_product_in_z(circuit):
 
 SWEEP_HZ = np.linspace(1e6, 8e6, 141)
 IDEAS = [
-    ("first cut, refitted", None),
+    ("as built, refitted", None),
     ("nfet cascode on the copies into X2", cascode_nfet),
     ("copies into X2 isolated from X2", cascode_both),
     ("X2 pair of 6 units", wider_x2),
@@ -449,37 +483,64 @@ IDEAS = [
     ("transconductor DC in lo X1", transconductor_dc),
     ("twice the level into biquad_hi", level_to_hi),
     ("half the copy into X2, twice the Z gain", c_product_in_z),
+    ("core times 1.5", scale_core(1.5)),
+    ("core times 2", scale_core(2)),
+    ("core times 3", scale_core(3)),
 ]
 REASONS = {
-    "first cut, refitted": "the reference for the rows below. It lies on the line of 52.2 to 52.4 dB that scaling the core current traces.",
-    "nfet cascode on the copies into X2": "takes the X2 swing off the nfets of the 13-unit copy. The third-order "
-    "product hardly moves, and the pfet, which loses its margin at the X2 peaks, still sees the swing.",
+    "as built, refitted": "the reference for the rows below, the design that the line bench read with C1 and C2 "
+    "refitted to the reference's f0 and Q.",
+    "nfet cascode on the copies into X2": "takes the X2 swing off the nfets of the 13-unit copy, while the pfet, "
+    "which loses its margin at the X2 peaks, still sees it.",
     "copies into X2 isolated from X2": "a bound for any cascode on that copy, with both devices' drains held still. "
-    "The third-order product improves by 0.4 dB only. The pfet's loss of margin at the peaks is a strong "
-    "nonlinearity that shows in the excess over third order, which is carried here as the first cut's, so a "
-    "transistor run is the only judge of it. A pfet cascode has no room under VL.",
-    "X2 pair of 6 units": "halves the X2 impedance, but D2 needs 1.75 pF to hold its transfer, and the product "
-    "rises by 1.8 dB. It costs 22 uW and loses 0.2 dB.",
-    "input at Z of both sections": "the Z mirror's gain of 2 now acts on the input, so the loop carries twice the "
-    "signal against the same sources and the output copies are about halved. DR rises 3.5 dB and IM3 8.5 dB. "
-    "Most of the 1.5 dB comes from the chain gain, which whole units leave 1 dB above the refitted first "
-    "cut's in the model and 2 dB above on transistors (line-try1).",
-    "input at Z of both sections, lo Y1 copy at 3 units": "the same with biquad_lo's Y1 copy at 3 "
-    "units, which puts the chain gain about 1.2 dB below the first cut's instead of 1 dB above (line-try2). "
-    "The two trials bracket the first cut's gain, and between them the idea gains a few tenths of a dB, so it "
-    "moves the point along a line of level rather than moving the line.",
-    "input at Z of biquad_lo": "raises the level in biquad_lo alone. Its product at 2.4 MHz then leads while most "
-    "of the noise still comes from biquad_hi, so it loses 0.5 dB.",
+    "The pfet's loss of margin at the peaks is a strong nonlinearity that shows in the excess over third order, "
+    "which is carried here as the design's own, so a transistor run is the only judge of it. A pfet cascode has "
+    "no room under VL.",
+    "X2 pair of 6 units": "halves the X2 impedance, but D2 needs a larger C2 to hold its transfer.",
+    "input at Z of both sections": "the Z mirror's gain of 2 now acts on the input, so the loops carry twice the "
+    "signal against the same sources and the output copies are about halved. It moves the point along a line of "
+    "level, which DR + 0.23 abs(IM3) rewards.",
+    "input at Z of both sections, lo Y1 copy at 3 units": "the same with biquad_lo's Y1 copy at 3 units and every "
+    "copy left as set, which lowers the chain gain. line-try1 and line-try2 ran these two on transistors on the "
+    "first cut.",
+    "input at Z of biquad_lo": "raises the level in biquad_lo alone, while much of the noise still comes from "
+    "biquad_hi.",
     "input at X2 of both sections": "the output must then be taken mostly from the Y2 copies to keep a bandpass "
-    "numerator (the best whole units up to 16 before the gain is held), and their noise costs 16 dB of DR.",
-    "transconductor DC in lo X1": "the 16 uA in lo X1's nfet lowers X1's impedance, so C1 grows to 8.3 pF and the b "
-    "copy to 8 units to hold Q. It saves 58 uW and loses 0.8 dB. The transconductor's loss of its nfet pair, "
-    "which carries half its signal, is not in the model.",
-    "twice the level into biquad_hi": "moves level from biquad_lo into biquad_hi, whose product at 3.6 MHz leads. "
-    "DR rises 2.5 dB and IM3 11 dB, with no net gain.",
+    "numerator (the best whole units up to 16 before the gain is held), and their noise costs most of the DR.",
+    "transconductor DC in lo X1": "the 16 uA in lo X1's nfet lowers X1's impedance, so C1 grows and the b copy "
+    "with it to hold Q. The transconductor's loss of its nfet pair, which carries half its signal, is not in the "
+    "model.",
+    "twice the level into biquad_hi": "moves level from biquad_lo into biquad_hi, whose product at 3.6 MHz leads.",
     "half the copy into X2, twice the Z gain": "X2 swings half as far, but the Z mirror carries twice the feedback "
-    "and noise. DR falls 3.8 dB for 2.6 dB of IM3, a loss of 3.2 dB.",
+    "and its noise.",
+    "core times 1.5": "each section as that many copies of itself, and the same for the two rows below, with the "
+    "wires between the blocks and the blocks around the sections left as they are. The scale bench runs this on "
+    "the transistors at 2 and 3 times.",
 }
+
+
+def level_free(dr, im3):
+    """DR + 0.5 abs(IM3), which a change of signal level at a fixed power leaves in place."""
+    return dr + 0.5 * abs(im3)
+
+
+def bench_shares(log, owners):
+    """The noise bench's output power by pair, with each finger of a drawn block given back to its pair.
+
+    spice.noise_shares groups a device by the path above it, which is the whole block once the block
+    is extracted flat, so those totals are read again here one finger at a time.
+    """
+    power, _ = spice.noise_shares(log)
+    regrouped = defaultdict(float)
+    for name, value in re.findall(r"^onoise_total\.m\.(\S+)\.msky130_fd_pr__\w+\s*=\s*(\S+)$", log, re.M):
+        if name in owners:
+            regrouped[owners[name]] += float(value) ** 2
+    for block in sorted({".".join(name.split(".")[:2]) for name in owners}):
+        found = sum(value for pair, value in regrouped.items() if pair.startswith(block + "."))
+        whole = power.pop(block, 0.0)
+        if not math.isclose(found, whole, rel_tol=1e-6):
+            raise SystemExit(f"{block}: its fingers' noise sums to {found:.4g} V2, the block's to {whole:.4g} V2")
+    return {**power, **regrouped}
 
 
 def figure(text, name):
@@ -495,10 +556,12 @@ def main():
     parser.add_argument("--noise", type=Path, required=True, help="out folder of the noise bench")
     parser.add_argument("--twotone", type=Path, required=True, help="out folder of the twotone bench")
     parser.add_argument("--power", type=Path, required=True, help="out folder of the power bench")
-    parser.add_argument("--response", type=Path, help="out folder of the first cut's response bench")
+    parser.add_argument("--response", type=Path, help="out folder of the response bench of the design as built")
     parser.add_argument("--trial", nargs=6, action="append", metavar=("IDEA", "BRANCH", "TWOTONE", "NOISE", "POWER", "RESPONSE"),
                         help="an idea built on a branch, with the out folders of its bench runs")
     parser.add_argument("--write", type=Path, help="results file to write")
+    parser.add_argument("--corner", default="typical", help="the corner of the runs to read")
+    parser.add_argument("--stamp", default="", help="date and commit of the runs, for the results file")
     arguments = parser.parse_args()
     report = []
 
@@ -507,7 +570,10 @@ def main():
         report.append(line)
 
     def folder(root, bench):
-        return next(root.glob(f"spec/{bench}/*"))
+        found = root / "spec" / bench / arguments.corner
+        if not found.is_dir():
+            raise SystemExit(f"no {bench} run at {arguments.corner} in {root}")
+        return found
 
     data = json.loads((folder(arguments.line, "line") / "line.json").read_text())
     circuit = Circuit(data)
@@ -547,12 +613,12 @@ def main():
     # check the noise
     noise_folder = folder(arguments.noise, "noise")
     noise_log = next(path for path in sorted(noise_folder.glob("run*/run.log")) if "onoise_total" in path.read_text())
-    bench_power, _ = spice.noise_shares(noise_log.read_text())
+    bench_power = bench_shares(noise_log.read_text(), data.get("owners", {}))
     bench_total = sum(bench_power.values())
     outside = sum(value for owner, value in bench_power.items() if not owner.startswith(("xdut.xlo", "xdut.xhi")))
     dr, rms, totals = circuit.dynamic_range(outside)
     bench_text = (noise_folder / "command.log").read_text()
-    dr_first = figure(bench_text, "dr_db")
+    dr_built = figure(bench_text, "dr_db")
     say()
     say("## Noise against the noise bench")
     say()
@@ -589,58 +655,61 @@ def main():
             if net == "load" and offsets is None:
                 offsets = [measured[k] - products[net][k] for k in range(2)]
     twotone_text = (folder(arguments.twotone, "twotone") / "command.log").read_text()
-    im3_first = figure(twotone_text, "im3_dbc")
+    im3_built = figure(twotone_text, "im3_dbc")
     say()
     say(f"The twotone bench, driven through the transconductor, gives {figure(twotone_text, 'im3_dbc'):.2f} dBc at "
         f"the load, {figure(twotone_text, 'im3_lower_node_dbc'):.2f} at biquad_lo's output and "
         f"{figure(twotone_text, 'im3_upper_node_dbc'):.2f} at biquad_hi's. At 5 uA the ideas below carry the "
-        f"first cut's excess over the third-order model at the load, {offsets[0]:+.2f} dB at 2.4 MHz and "
+        f"design's own excess over the third-order model at the load, {offsets[0]:+.2f} dB at 2.4 MHz and "
         f"{offsets[1]:+.2f} dB at 3.6 MHz.")
 
     # judge the ideas
-    power_text = (folder(arguments.power, "power") / "run.log").read_text()
-    first_mw = figure(power_text, "supply_mw")
+    power_text = (folder(arguments.power, "power") / "command.log").read_text()
+    built_mw = figure(power_text, "supply_mw")
     targets = reference.sections()
-    first_amps = circuit.core_amps()
+    built_amps = circuit.core_amps()
     baseline = copy.deepcopy(circuit)
     baseline.hold_transfer(targets)
     volts = baseline.response(SWEEP_HZ)
-    first_shape = {section: baseline.section_shape(section, volts) for section in SECTIONS}
-    first_peaks = {section: np.abs(shape).max() for section, shape in first_shape.items()}
+    built_shape = {section: baseline.section_shape(section, volts) for section in SECTIONS}
+    built_peaks = {section: np.abs(shape).max() for section, shape in built_shape.items()}
     say()
     say("## Ideas")
     say()
     say("Each idea is applied to the model, and C1 and C2 of both sections are refitted to the reference's f0 and Q. "
         "IM3 is the third-order model at 5 uA tones with the offsets above. Power is the power bench's "
-        f"{first_mw:.3f} mW moved by the change in core current.")
+        f"{built_mw:.3f} mW moved by the change in core current. The change is that of DR + 0.5 abs(IM3), which "
+        "a change of level alone leaves in place.")
     say()
-    say("| idea | power | DR | IM3 | DR + 0.23 abs(IM3) | change | chain peak | units changed |")
-    say("|---|---|---|---|---|---|---|---|")
-    first_merit = None
+    say("| idea | power | DR | IM3 | DR + 0.23 abs(IM3) | DR + 0.5 abs(IM3) | change | chain peak | units changed |")
+    say("|---|---|---|---|---|---|---|---|---|")
+    built_merit = None
     capacitors = []
     predictions = {}
     for name, change in IDEAS:
         print(f"judging: {name}", file=sys.stderr, flush=True)
         candidate = copy.deepcopy(circuit)
-        candidate.first_shape = first_shape
+        candidate.built_shape = built_shape
         if change:
             change(candidate)
         candidate.hold_transfer(targets)
         if change:
-            candidate.hold_gains(first_peaks, getattr(candidate, "held_sections", tuple(SECTIONS)))
+            candidate.hold_gains(built_peaks, getattr(candidate, "held_sections", tuple(SECTIONS)))
         dr, _, _ = candidate.dynamic_range(outside)
         im3 = max(value + offset for value, offset in zip(candidate.im3(tones, amps)["load"], offsets))
-        mw = first_mw + SUPPLY_V * (candidate.core_amps() - first_amps - getattr(candidate, "saved_amps", 0)) * 1e3
+        mw = built_mw + SUPPLY_V * (candidate.core_amps() - built_amps - getattr(candidate, "saved_amps", 0)) * 1e3
         peak = 20 * math.log10(np.abs(candidate.chain_gain(SWEEP_HZ)).max())
-        merit = dr + 0.23 * abs(im3)
-        first_merit = merit if first_merit is None else first_merit
+        merit = level_free(dr, im3)
+        built_merit = merit if built_merit is None else built_merit
         moved = [f"{key.split('.')[1][1:]} {'.'.join(key.split('.')[3:])} {circuit.units[key]:g} to {units:g}"
                  for key, units in candidate.units.items() if units != circuit.units[key]]
+        if hasattr(candidate, "scale"):
+            moved = [f"every pair and MIM times {candidate.scale:g}"]
         capacitors.append((name, [candidate.capacitors[f"xdut.x{section}.xp.xd{stage}.xc"]["farads"]
                                   for section in SECTIONS for stage in (1, 2)]))
-        say(f"| {name} | {mw:.3f} mW | {dr:.2f} dB | {im3:.2f} dBc | {merit:.2f} dB | {merit - first_merit:+.2f} dB | "
-            f"{peak:+.2f} dB | {', '.join(moved) or 'none'} |")
-        predictions[name] = (mw, dr, im3, merit)
+        say(f"| {name} | {mw:.3f} mW | {dr:.2f} dB | {im3:.2f} dBc | {dr + 0.23 * abs(im3):.2f} dB | {merit:.2f} dB | "
+            f"{merit - built_merit:+.2f} dB | {peak:+.2f} dB | {', '.join(moved) or 'none'} |")
+        predictions[name] = (mw, dr, im3, merit, getattr(candidate, "scale", None))
     say()
     say("The refitted MIMs of each idea, in pF:")
     say()
@@ -648,10 +717,21 @@ def main():
     say("|---|---|---|---|---|")
     for name, values in capacitors:
         say(f"| {name} | " + " | ".join(f"{value * 1e12:.3f}" for value in values) + " |")
+
+    # the slope of the scaling rows, a decade of core current
+    scaled = [(math.log10(scale or 1), dr, im3, mw) for name, (mw, dr, im3, _, scale) in predictions.items()
+              if scale or name == IDEAS[0][0]]
+    decades = np.array([row[0] for row in scaled])
+    slopes = [np.polyfit(decades, [row[column] for row in scaled], 1)[0] for column in (1, 2)]
     say()
-    say("The figure rewards the signal level in the loops. Twice the level moves DR by 6 dB and IM3 by 12 dB, "
-        "3.2 dB up the figure, while scaling the core current leaves it in place, so every row must be read with "
-        "its chain peak, whose whole units move it by up to 1.5 dB.")
+    say(f"Scaling the core moves DR by {slopes[0]:+.1f} dB and IM3 by {slopes[1]:+.1f} dB a decade of core current "
+        f"in the model, so DR + 0.5 abs(IM3) gains {slopes[0] - 0.5 * slopes[1]:.1f} dB a decade. Its IM3 carries "
+        "the offsets above at every scale, while on transistors the excess over third order shrinks with the swing, "
+        "so the scale bench is the judge of the slope.")
+    say()
+    say("DR + 0.23 abs(IM3) rewards the signal level in the loops. A level L dB higher at a fixed power moves DR by L "
+        "and IM3 by 2L, so it raises that figure by 0.54 dB a dB, while DR + 0.5 abs(IM3) stays in place. Every row "
+        "must still be read with its chain peak, because the level also moves the chain gain.")
     say()
     for name, _ in IDEAS:
         if name in REASONS:
@@ -661,44 +741,48 @@ def main():
         say()
         say("## Trials on transistors")
         say()
-        say("| trial | power | DR | IM3 | DR + 0.23 abs(IM3) | change | centre | ripple | band ripple | gain at 3 MHz |")
-        say("|---|---|---|---|---|---|---|---|---|---|")
-        first = dr_first + 0.23 * abs(im3_first)
+        say("| trial | power | DR | IM3 | DR + 0.23 abs(IM3) | DR + 0.5 abs(IM3) | change | centre | ripple | band ripple "
+            "| gain at 3 MHz |")
+        say("|---|---|---|---|---|---|---|---|---|---|---|")
+        built = level_free(dr_built, im3_built)
         response = (folder(arguments.response, "response") / "command.log").read_text()
         code = figure(response, "trim_code")
         centre = float(re.search(rf"code {code:.0f} gives (\S+) MHz", response).group(1))
-        say(f"| first cut, transistors | {first_mw:.3f} mW | {dr_first:.2f} dB | {im3_first:.2f} dBc | {first:.2f} dB | "
-            f"| {centre:.4f} MHz | {figure(response, 'ripple_db'):.2f} dB | {figure(response, 'band_ripple_db'):.2f} dB "
+        say(f"| as built, transistors | {built_mw:.3f} mW | {dr_built:.2f} dB | {im3_built:.2f} dBc | "
+            f"{dr_built + 0.23 * abs(im3_built):.2f} dB | {built:.2f} dB | | {centre:.4f} MHz | "
+            f"{figure(response, 'ripple_db'):.2f} dB | {figure(response, 'band_ripple_db'):.2f} dB "
             f"| {figure(response, 'gain_db'):+.2f} dB |")
     for idea, branch, *folders in arguments.trial or []:
         texts = [(folder(Path(root), bench) / log).read_text() for root, bench, log in
-                 zip(folders, ("twotone", "noise", "power", "response"), ("command.log", "command.log", "run.log",
+                 zip(folders, ("twotone", "noise", "power", "response"), ("command.log", "command.log", "command.log",
                                                                         "command.log"))]
         im3, dr, mw = figure(texts[0], "im3_dbc"), figure(texts[1], "dr_db"), figure(texts[2], "supply_mw")
-        merit = dr + 0.23 * abs(im3)
         code = figure(texts[3], "trim_code")
         centre = float(re.search(rf"code {code:.0f} gives (\S+) MHz", texts[3]).group(1))
         model = predictions[idea]
-        say(f"| {branch}, model | {model[0]:.3f} mW | {model[1]:.2f} dB | {model[2]:.2f} dBc | {model[3]:.2f} dB | "
-            f"{model[3] - first_merit:+.2f} dB | | | | |")
-        say(f"| {branch}, transistors | {mw:.3f} mW | {dr:.2f} dB | {im3:.2f} dBc | {merit:.2f} dB | "
-            f"{merit - first:+.2f} dB | {centre:.4f} MHz | {figure(texts[3], 'ripple_db'):.2f} dB | "
-            f"{figure(texts[3], 'band_ripple_db'):.2f} dB | {figure(texts[3], 'gain_db'):+.2f} dB |")
+        say(f"| {branch}, model | {model[0]:.3f} mW | {model[1]:.2f} dB | {model[2]:.2f} dBc | "
+            f"{model[1] + 0.23 * abs(model[2]):.2f} dB | {model[3]:.2f} dB | {model[3] - built_merit:+.2f} dB | | | | |")
+        say(f"| {branch}, transistors | {mw:.3f} mW | {dr:.2f} dB | {im3:.2f} dBc | {dr + 0.23 * abs(im3):.2f} dB | "
+            f"{level_free(dr, im3):.2f} dB | {level_free(dr, im3) - built:+.2f} dB | {centre:.4f} MHz | "
+            f"{figure(texts[3], 'ripple_db'):.2f} dB | {figure(texts[3], 'band_ripple_db'):.2f} dB | "
+            f"{figure(texts[3], 'gain_db'):+.2f} dB |")
     if arguments.trial:
         say()
         say("Each trial's runs are its twotone, noise, power and response benches at typical "
             f"({'; '.join(', '.join(trial[2:]) for trial in arguments.trial)}). The model's change is against "
-            f"its refitted first cut, the transistors' against the first cut ({arguments.response} for its response). "
-            "The model's IM3 is optimistic by 2 to 3 dB at these swings, because the excess over third order grows "
-            "with the swing and the model carries the first cut's.")
+            f"its refitted design as built, the transistors' against the design as built ({arguments.response} for "
+            "its response). The model carries the design's excess over third order, which grows with the swing, so "
+            "its IM3 is optimistic for an idea that raises the swing.")
 
     if arguments.write:
         run = shlex.join(word for index, word in enumerate(sys.argv)
                          if word != "--write" and sys.argv[index - 1] != "--write")
+        drawn = data.get("extracted", [])
+        views = (f"with {', '.join(drawn)} extracted and every other block a schematic" if drawn
+                 else "on the schematic (each with --schematic)")
         arguments.write.write_text(
             f"Written by `python3 {run}`, from `signoff sim signoff/smidge.toml BENCH --corner {data['corner']} "
-            f"-j 2 --out FOLDER` runs on the schematic (line with --schematic).\n\n" + "\n".join(report) + "\n")
-
+            f"-j 2 --out FOLDER` runs {views}{', ' + arguments.stamp if arguments.stamp else ''}.\n\n" + "\n".join(report) + "\n")
 
 if __name__ == "__main__":
     main()

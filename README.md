@@ -55,6 +55,7 @@ build/venv/bin/python -m pytest -q tests
 | `make layout` | draws biquad_hi and writes `build/gds/biquad_hi.gds`, which every simulation of the filter needs |
 | `make fit` | the MIM sides of both sections fitted at typical and code 8 to a Chebyshev 0.1 dB flatter than the reference, which centres the mismatch and slow corner spread |
 | `make mismatch` | 200 mismatch samples of the response at typical, with the five largest ripples |
+| `make merit` | IM3, dynamic range and power at typical and slow_cold with the core of both sections as built and scaled by 2 and 3, and the line bench at typical: the merit table and price in `doc/failures.md`, the price in `doc/datasheet.md` and `doc/line_model.txt` (`MERIT=FOLDER` moves the runs) |
 | `make crossings` | each block's shortest bench and the filter's main benches at the slow-hot, fast-cold low-supply and passives-against-transistors crossings (`benches/crossings.toml`) |
 | `make plots` | fresh runs of the response at the five corners and of the noise and two tones at typical, and the datasheet plots, the trim plot from `doc/model_trim.csv` (`PLOTS=FOLDER` moves the runs) |
 | `make model` | compiles the differentiator model into `build/model/bddiff.osdi` (the model benches compile their own copy) |

@@ -111,7 +111,7 @@ merit: layout
 	signoff sim $(CONFIG) line --corner typical --samples 0 --out $(MERIT)/line
 	PYTHONPATH=. $(PYTHON) doc/merit.py $(MERIT)/runs --line $(MERIT)/line --stamp "$(STAMP)"
 	PYTHONPATH=. $(PYTHON) doc/line_model.py $(MERIT)/line --noise $(MERIT)/runs --twotone $(MERIT)/runs \
-	  --power $(MERIT)/runs --stamp "$(STAMP)" --write doc/line_model.txt
+	  --power $(MERIT)/runs --scale $(MERIT)/runs --stamp "$(STAMP)" --write doc/line_model.txt
 
 # datasheet plots from fresh runs of the response at five corners and of the noise and two tones at typical
 # TRIM_CSV is the table of corner, code and centre_mhz for the plot of the centre against the trim code,

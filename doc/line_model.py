@@ -7,6 +7,7 @@ import math
 import re
 import shlex
 import sys
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
@@ -14,6 +15,7 @@ import numpy as np
 from scipy import linalg, optimize
 
 ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "smidge.limits.toml"
 sys.path.insert(0, str(ROOT))
 
 from smidge import measure, reference, spice  # noqa: E402
@@ -486,6 +488,8 @@ IDEAS = [
     ("core times 1.5", scale_core(1.5)),
     ("core times 2", scale_core(2)),
     ("core times 3", scale_core(3)),
+    ("core times 10", scale_core(10)),
+    ("core times 20", scale_core(20)),
 ]
 REASONS = {
     "as built, refitted": "the reference for the rows below, the design that the line bench read with C1 and C2 "
@@ -513,10 +517,17 @@ REASONS = {
     "twice the level into biquad_hi": "moves level from biquad_lo into biquad_hi, whose product at 3.6 MHz leads.",
     "half the copy into X2, twice the Z gain": "X2 swings half as far, but the Z mirror carries twice the feedback "
     "and its noise.",
-    "core times 1.5": "each section as that many copies of itself, and the same for the two rows below, with the "
-    "wires between the blocks and the blocks around the sections left as they are. The scale bench runs this on "
-    "the transistors at 2 and 3 times.",
+    "core times 1.5": "each section as that many copies of itself, and the same for the rows below, with the "
+    "wires between the blocks and the blocks around the sections left as they are. Their IM3 is the third-order "
+    "product alone, because the excess over third order shrinks with the swing. The scale bench runs this on the "
+    "transistors at 2 and 3 times.",
 }
+
+
+def both_limits():
+    """DR + 0.5 abs(IM3) that the locked IM3 and DR rows need together."""
+    specs = {spec["name"]: spec for spec in tomllib.loads(LIMITS.read_text())["spec"]}
+    return level_free(specs["dynamic_range"]["min"], specs["im3"]["max"])
 
 
 def level_free(dr, im3):
@@ -561,6 +572,7 @@ def main():
                         help="an idea built on a branch, with the out folders of its bench runs")
     parser.add_argument("--write", type=Path, help="results file to write")
     parser.add_argument("--corner", default="typical", help="the corner of the runs to read")
+    parser.add_argument("--scale", type=Path, help="out folder of the scale bench")
     parser.add_argument("--stamp", default="", help="date and commit of the runs, for the results file")
     arguments = parser.parse_args()
     report = []
@@ -696,7 +708,11 @@ def main():
         if change:
             candidate.hold_gains(built_peaks, getattr(candidate, "held_sections", tuple(SECTIONS)))
         dr, _, _ = candidate.dynamic_range(outside)
-        im3 = max(value + offset for value, offset in zip(candidate.im3(tones, amps)["load"], offsets))
+        products = candidate.im3(tones, amps)["load"]
+        if hasattr(candidate, "scale"):
+            im3 = max(products)
+        else:
+            im3 = max(value + offset for value, offset in zip(products, offsets))
         mw = built_mw + SUPPLY_V * (candidate.core_amps() - built_amps - getattr(candidate, "saved_amps", 0)) * 1e3
         peak = 20 * math.log10(np.abs(candidate.chain_gain(SWEEP_HZ)).max())
         merit = level_free(dr, im3)
@@ -719,15 +735,34 @@ def main():
         say(f"| {name} | " + " | ".join(f"{value * 1e12:.3f}" for value in values) + " |")
 
     # the slope of the scaling rows, a decade of core current
-    scaled = [(math.log10(scale or 1), dr, im3, mw) for name, (mw, dr, im3, _, scale) in predictions.items()
-              if scale or name == IDEAS[0][0]]
-    decades = np.array([row[0] for row in scaled])
+    scaled = sorted((scale, dr, im3, merit, mw) for mw, dr, im3, merit, scale in predictions.values() if scale)
+    decades = np.log10([row[0] for row in scaled])
     slopes = [np.polyfit(decades, [row[column] for row in scaled], 1)[0] for column in (1, 2)]
+    needed = both_limits()
+    merits = [row[3] for row in scaled]
     say()
-    say(f"Scaling the core moves DR by {slopes[0]:+.1f} dB and IM3 by {slopes[1]:+.1f} dB a decade of core current "
-        f"in the model, so DR + 0.5 abs(IM3) gains {slopes[0] - 0.5 * slopes[1]:.1f} dB a decade. Its IM3 carries "
-        "the offsets above at every scale, while on transistors the excess over third order shrinks with the swing, "
-        "so the scale bench is the judge of the slope.")
+    say(f"From {scaled[0][0]:g} to {scaled[-1][0]:g} times the core, DR moves by {slopes[0]:+.1f} dB and IM3 by "
+        f"{slopes[1]:+.1f} dB a decade of core current in the model, so DR + 0.5 abs(IM3) gains "
+        f"{slopes[0] - 0.5 * slopes[1]:.1f} dB a decade.")
+    if merits[0] <= needed <= merits[-1]:
+        factor = 10 ** float(np.interp(needed, merits, decades))
+        mw = float(np.interp(needed, merits, [row[4] for row in scaled]))
+        say(f"It reaches the {needed:.0f} dB that both limits need at about {factor:.1f} times the core current and "
+            f"{mw:.1f} mW.")
+    if arguments.scale:
+        scale_text = (folder(arguments.scale, "scale") / "command.log").read_text()
+        say()
+        say("The scale bench on the transistors, against the same rows:")
+        say()
+        say("| core | transistors DR | model DR | transistors IM3 | model IM3 | transistors DR + 0.5 abs(IM3) "
+            "| model DR + 0.5 abs(IM3) |")
+        say("|---|---|---|---|---|---|---|")
+        for scale, dr, im3, merit, _ in scaled:
+            if not re.search(rf"^dr_db_k{scale:g}\s*=", scale_text, re.M):
+                continue
+            bench_dr, bench_im3 = figure(scale_text, f"dr_db_k{scale:g}"), figure(scale_text, f"im3_dbc_k{scale:g}")
+            say(f"| times {scale:g} | {bench_dr:.2f} dB | {dr:.2f} dB | {bench_im3:.2f} dBc | {im3:.2f} dBc | "
+                f"{level_free(bench_dr, bench_im3):.2f} dB | {merit:.2f} dB |")
     say()
     say("DR + 0.23 abs(IM3) rewards the signal level in the loops. A level L dB higher at a fixed power moves DR by L "
         "and IM3 by 2L, so it raises that figure by 0.54 dB a dB, while DR + 0.5 abs(IM3) stays in place. Every row "

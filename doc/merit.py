@@ -125,25 +125,18 @@ def merits(scaled):
     return {factor: level_free(values["dr"], values["im3"]) for factor, values in scaled.items()}
 
 
-def fitted_slope(scaled):
-    """Merit gained a decade of core current, a straight line through every factor run."""
+def step_slopes(scaled):
+    """Merit gained a decade of core current over each step between factor runs."""
     points = merits(scaled)
     factors = sorted(points)
-    slope = np.polyfit(np.log10(factors), [points[factor] for factor in factors], 1)[0]
-    if slope <= 0:
-        raise SystemExit(f"the merit does not rise from {factors[0]} to {factors[-1]} times the core current")
-    return float(slope)
-
-
-def step_slope(scaled):
-    """Merit gained a decade of core current over the last step run."""
-    points = merits(scaled)
-    low, high = sorted(points)[-2:]
-    return (points[high] - points[low]) / math.log10(high / low)
+    return {(low, high): (points[high] - points[low]) / math.log10(high / low)
+            for low, high in zip(factors, factors[1:])}
 
 
 def factor_for(merit, slope, target):
     """Core current factor that takes merit to target at slope dB a decade."""
+    if slope <= 0:
+        raise SystemExit(f"a slope of {slope:.2f} dB a decade never reaches {target:g} dB")
     return 10 ** ((target - merit) / slope)
 
 
@@ -155,17 +148,20 @@ def power_at(scaled, factor):
 
 
 def prices(figures):
-    """Shortfall, slopes, and the factor and power that both limits need, for each corner."""
+    """For each corner, the factor and power that both limits need, once from the design as built at the
+    recorded slope and once from the largest factor run at the slope of the last step."""
     target = needed()
     found = {}
     for corner, scaled in figures.items():
-        merit = level_free(scaled[1]["dr"], scaled[1]["im3"])
-        slope = fitted_slope(scaled)
-        recorded = factor_for(merit, recorded_slope(), target)
-        fitted = factor_for(merit, slope, target)
-        found[corner] = {"merit": merit, "short": target - merit, "slope": slope, "step": step_slope(scaled),
+        points = merits(scaled)
+        steps = step_slopes(scaled)
+        largest = max(scaled)
+        last = steps[max(steps)]
+        recorded = factor_for(points[1], recorded_slope(), target)
+        carried = largest * factor_for(points[largest], last, target)
+        found[corner] = {"merit": points[1], "short": target - points[1], "steps": steps, "largest": largest,
                          "recorded": recorded, "recorded_mw": power_at(scaled, recorded),
-                         "fitted": fitted, "fitted_mw": power_at(scaled, fitted)}
+                         "carried": carried, "carried_mw": power_at(scaled, carried)}
     return found
 
 
@@ -199,38 +195,45 @@ def notes_block(figures, drawn, stamp):
                  "noise and twotone benches on a copy of the netlist in which every pair, MIM unit and estimated or "
                  f"extracted capacitance of both sections is taken {factors} times.")
 
-    low, high = sorted(SCALES)[-2:]
-    lines += ["", f"Both limits together need {needed():.0f} dB. The recorded scaling of the first cut gives "
-              f"{recorded_slope():.2f} dB a decade of core current. The slope of the runs is the straight line "
-              f"through 1, {factors} times, and the last step is the one from {low} to {high} times. Each factor is "
-              "the core current that the slope named needs, and its power lies on the straight line of the runs' "
-              "power.", "",
-              "| corner | DR + 0.5 abs(IM3) (dB) | short by (dB) | slope of the runs (dB a decade) "
-              "| last step (dB a decade) | factor at the recorded slope | power (mW) | factor at the runs' slope "
+    found = prices(figures)
+    steps = list(next(iter(found.values()))["steps"])
+    largest = max(SCALES)
+    lines += ["", f"Both limits together need {needed():.0f} dB. The first cut's recorded scaling gives "
+              f"{recorded_slope():.2f} dB a decade of core current, and the runs give the slope of each step. The "
+              f"price is carried on once from the design as built at the recorded slope, and once from {largest} "
+              "times the core at the slope of the last step. Its power lies on the straight line of the runs' "
+              "power against the core factor.", "",
+              "| corner | DR + 0.5 abs(IM3) (dB) | short by (dB) | "
+              + " | ".join(f"slope {low} to {high} times (dB a decade)" for low, high in steps)
+              + f" | factor at {recorded_slope():.2f} dB a decade | power (mW) | factor from {largest} times "
               "| power (mW) |",
-              "|---|---|---|---|---|---|---|---|---|"]
-    for corner, price in prices(figures).items():
-        lines.append(f"| {corner} | {price['merit']:.2f} | {price['short']:.2f} | {price['slope']:.2f} | "
-                     f"{price['step']:.2f} | {price['recorded']:.1f} | {price['recorded_mw']:.1f} | "
-                     f"{price['fitted']:.1f} | {price['fitted_mw']:.1f} |")
+              "|---|---|---|" + "---|" * len(steps) + "---|---|---|---|"]
+    for corner, price in found.items():
+        lines.append(f"| {corner} | {price['merit']:.2f} | {price['short']:.2f} | "
+                     + " | ".join(f"{value:.2f}" for value in price["steps"].values())
+                     + f" | {price['recorded']:.1f} | {price['recorded_mw']:.1f} | {price['carried']:.1f} | "
+                     f"{price['carried_mw']:.1f} |")
     return lines + ["", NOTES_END]
 
 
 def sheet_block(figures, drawn, stamp):
     typical, slow = figures["typical"], figures["slow_cold"]
     found = prices(figures)
-    worst = max(found, key=lambda corner: found[corner]["fitted"])
+    worst = max(found, key=lambda corner: found[corner]["carried"])
+    largest = max(typical)
+    low, high = max(found["typical"]["steps"])
     runs = ", ".join(f"{typical[factor]['im3']:.1f} dBc and {typical[factor]['dr']:.1f} dB at "
                      f"{typical[factor]['mw']:.2f} mW with {factor} times" for factor in sorted(typical) if factor != 1)
     return [SHEET_BEGIN, "",
             f"At typical the filter gives {typical[1]['im3']:.1f} dBc of IM3 and {typical[1]['dr']:.1f} dB of "
-            f"dynamic range at {typical[1]['mw']:.3f} mW, which is "
-            f"{level_free(typical[1]['dr'], typical[1]['im3']):.1f} dB of DR + 0.5 |IM3|, and slow_cold gives "
-            f"{level_free(slow[1]['dr'], slow[1]['im3']):.1f} dB. Both limits need {needed():.0f} dB. With the core "
-            f"of both sections scaled, typical gives {runs} the core current, {found['typical']['slope']:.1f} dB of "
-            f"the merit a decade ({found['slow_cold']['slope']:.1f} dB at slow_cold). Both limits then need about "
-            f"{found[worst]['fitted']:.0f} times the core current and {found[worst]['fitted_mw']:.0f} mW, and "
-            f"{worst} sets it. The runs are `make merit`, {stamp}, with {drawn + ' extracted' if drawn else 'every block a schematic'}.",
+            f"dynamic range at {typical[1]['mw']:.3f} mW, which is {found['typical']['merit']:.1f} dB of "
+            f"DR + 0.5 |IM3|, and slow_cold gives {found['slow_cold']['merit']:.1f} dB. Both limits need "
+            f"{needed():.0f} dB. With the core of both sections scaled, typical gives {runs} the core current. "
+            f"From {low} to {high} times the merit gains {found['typical']['steps'][(low, high)]:.1f} dB a decade of "
+            f"core current ({found['slow_cold']['steps'][(low, high)]:.1f} dB at slow_cold). Carried on from "
+            f"{largest} times at that slope, both limits need about {found[worst]['carried']:.0f} times the core "
+            f"current and {found[worst]['carried_mw']:.0f} mW, and {worst} sets it. The runs are `make merit`, "
+            f"{stamp}, with {drawn + ' extracted' if drawn else 'every block a schematic'}.",
             "", SHEET_END]
 
 

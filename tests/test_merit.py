@@ -55,24 +55,27 @@ def test_recorded_scaling_gives_about_eleven_db_a_decade():
 
 def test_slopes_of_runs_on_a_straight_line():
     runs = decade_line(10.0)
-    assert merit.fitted_slope(runs) == pytest.approx(10)
-    assert merit.step_slope(runs) == pytest.approx(10)
+    assert list(merit.step_slopes(runs).values()) == pytest.approx([10, 10])
 
     # 10 dB short at 10 dB a decade is ten times the core, on a power line of 1 mW a factor
     assert merit.factor_for(62, 10, 72) == pytest.approx(10)
     assert merit.power_at(runs, 10) == pytest.approx(10)
 
 
-def test_last_step_is_told_from_the_line():
+def test_price_is_carried_on_from_the_largest_run_at_the_last_step():
     runs = decade_line(10.0)
     runs[1] = point(58, 1.0)
-    assert merit.step_slope(runs) == pytest.approx(10)
-    assert merit.fitted_slope(runs) > 10
+    price = merit.prices({"typical": runs})["typical"]
+    print(f"merit: steps {price['steps']}, {price['carried']:.2f} times", flush=True)
+    assert price["steps"][(2, 3)] == pytest.approx(10)
+    assert price["steps"][(1, 2)] > 10
+    assert price["carried"] == pytest.approx(10)
+    assert price["recorded"] == pytest.approx(10 ** (14 / 11.25))
 
 
 def test_a_merit_that_falls_with_current_fails():
-    with pytest.raises(SystemExit, match="does not rise"):
-        merit.fitted_slope(decade_line(-1.0))
+    with pytest.raises(SystemExit, match="never reaches"):
+        merit.prices({"typical": decade_line(-1.0)})
 
 
 def test_present_reads_each_corner_and_factor(tmp_path):

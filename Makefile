@@ -92,12 +92,17 @@ CROSSING_BENCHES := bias_trim rail_op rail_step startup gm_op diff_ac biquad_ac 
 crossings: layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
-# 200 mismatch samples of the response at typical, with the five largest ripples last
+# 200 mismatch samples of the response at typical and slow_cold, with each corner's five largest ripples last
+MISMATCH_CORNERS := typical,slow_cold
+comma := ,
+
 mismatch: layout
-	signoff sim $(CONFIG) response --corner typical --samples 200 -j $(JOBS) --out build/mismatch; \
+	signoff sim $(CONFIG) response --corner $(MISMATCH_CORNERS) --samples 200 -j $(JOBS) --out build/mismatch; \
 	status=$$?; \
-	echo "largest ripple samples (dB):"; \
-	grep '^ripple_mismatch,' build/mismatch/spec/values.csv | sort -t, -k3 -g | tail -n 5; \
+	for corner in $(subst $(comma), ,$(MISMATCH_CORNERS)); do \
+	  echo "largest ripple samples at $$corner (dB):"; \
+	  grep "^ripple_mismatch,$$corner sample " build/mismatch/spec/values.csv | sort -t, -k3 -g | tail -n 5; \
+	done; \
 	exit $$status
 
 # datasheet plots from fresh runs of the response at five corners and of the noise and two tones at typical

@@ -18,8 +18,8 @@ ITERATIONS = 6
 PERTURBATION = 0.01
 LARGEST_STEP = 0.1
 GOOD_ENOUGH_DB = 0.005
-# Aim 0.1 dB under the reference's ripple, so that mismatch and the slow corner keep their margin.
-FIT_RIPPLE_DB = 0.9
+# Aim 0.25 dB under the reference's ripple, so that the mismatch samples at slow_cold stay under 2 dB.
+FIT_RIPPLE_DB = 0.75
 HALVINGS = 4
 
 

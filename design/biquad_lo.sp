@@ -5,8 +5,8 @@
 
 * first differentiator
 * X1 and Y1 equal, 3 units (6 uA) each, so the Y noise is referred with the least gain
-* 2.16 pF; C1 and C2 of both sections fitted by make fit on the chain at code 8
-XD1 vl vss vgp in y1 diff nx=3 ny=3 side=16.23
+* 2.05 pF; C1 and C2 of both sections fitted by make fit on the chain at code 8
+XD1 vl vss vgp in y1 diff nx=3 ny=3 side=16.0029
 * 0.8 pF shunt on X1 damps the ring of the three inverting stages above 50 MHz
 XCX10 in vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCX11 in vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -22,8 +22,8 @@ XOB vl vss vgp y1 z bdpair n=6
 XOW1 vl vss vgp y1 out bdpair n=8
 
 * second differentiator
-* 1.16 pF
-XD2 vl vss vgp x2 y2 diff nx=3 ny=3 side=11.88
+* 1.19 pF
+XD2 vl vss vgp x2 y2 diff nx=3 ny=3 side=12.2031
 
 * D2 outputs
 * c path into Z

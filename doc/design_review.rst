@@ -191,13 +191,15 @@ sf_cold and fs_hot.
    * - D6
      - The mismatch ripple is 1.96 of 2.0 dB at typical, and samples fail at the slow and fast corners.
      - serious
-     - The fit aims at a 0.9 dB ripple. Every ratio of the sections, and every block current of the other blocks,
+     - The fit aims at a 0.75 dB ripple. Every ratio of the sections, and every block current of the other blocks,
        is referenced to 3 units or more, with the one-unit VGP replica, the start-up sense diode and two 1:1
        mirrors kept with their reasons. A dead state of the transconductor's bias, which some samples found, has
-       a start-up. Three attempts at slow_cold are recorded.
+       a start-up. Five attempts at slow_cold are recorded, and the design review's levers are priced in the
+       failure notes.
      - response, 20 samples, at the five corners: worst 1.66 dB at typical, 2.36 dB at slow_cold (4 samples over,
        pending), 1.09, 1.57 and 1.86 dB at fast_hot, sf_cold and fs_hot. ``make mismatch``: 200 samples at
-       typical, worst 1.763 dB.
+       typical, worst 1.763 dB. With the 0.75 dB fit and biquad_hi extracted (2026-12-24): worst 1.42, 1.87, 0.86,
+       1.26 and 1.46 dB at the five corners, none over 2 dB. ``make mismatch`` now covers slow_cold too.
    * - D7
      - The two-tone drive comes from the transconductor's short-circuit current, and no test catches a factor of
        2 in the drive or the noise signal. The transconductor alone reaches -39.7 dBc at fast_hot.

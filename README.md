@@ -53,8 +53,8 @@ build/venv/bin/python -m pytest -q tests
 | `make r3` | the response with b and c of each section moved by 1 %, at typical |
 | `make r9` | the centre at every trim code at fast_hot (ff, 70 C), with the largest step |
 | `make layout` | draws biquad_hi and writes `build/gds/biquad_hi.gds`, which every simulation of the filter needs |
-| `make fit` | the MIM sides of both sections fitted at typical and code 8 to a Chebyshev 0.1 dB flatter than the reference, which centres the mismatch and slow corner spread |
-| `make mismatch` | 200 mismatch samples of the response at typical, with the five largest ripples |
+| `make fit` | the MIM sides of both sections fitted at typical and code 8 to a 0.75 dB Chebyshev, 0.25 dB flatter than the reference, which keeps the mismatch spread at slow_cold under the ripple limit |
+| `make mismatch` | 200 mismatch samples of the response at typical and at slow_cold, with the five largest ripples of each |
 | `make crossings` | each block's shortest bench and the filter's main benches at the slow-hot, fast-cold low-supply and passives-against-transistors crossings (`benches/crossings.toml`) |
 | `make plots` | fresh runs of the response at the five corners and of the noise and two tones at typical, and the datasheet plots, the trim plot from `doc/model_trim.csv` (`PLOTS=FOLDER` moves the runs) |
 | `make model` | compiles the differentiator model into `build/model/bddiff.osdi` (the model benches compile their own copy) |

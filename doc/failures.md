@@ -431,8 +431,8 @@ diode of 3 units or more, and `tests/test_ratio_rule.py` checks it on the sectio
 
 ### 200 samples at typical
 
-`make mismatch` runs `signoff sim signoff/smidge.toml response --corner typical --samples 200 --out
-build/mismatch` and lists the five largest ripples. On the design before the transconductor's start-up
+`make mismatch` ran `signoff sim signoff/smidge.toml response --corner typical --samples 200 --out
+build/mismatch` and listed the five largest ripples (it now adds slow_cold, see the third round below). On the design before the transconductor's start-up
 (2026-12-24, schematic, 27 minutes at `-j 2`) all 200 samples gave a value, the worst read 3.00 dB (sample 129),
 and 3 samples exceeded 2.0 dB (129 at 3.00, 105 at 2.12 and 148 at 2.06 dB), so the row missed. Four samples (61,
 105, 129 and 135) were measured with the transconductor collapsed, with the peak gain at -23 to -32 dB, and the
@@ -469,6 +469,99 @@ A 1 % error in b moves the ripple by up to 0.14 dB and the untrimmed centre by u
 computed 4.2 % of f0 for a pole far below 3 f0. Every case keeps two passband maxima, and the bench exits non-zero
 if a case loses one.
 
+### Third round: the design review's levers
+
+The design review (third table, E5) named three levers against the slow_cold miss, each to be priced before it was
+sized. This round priced them and one more, sized two, and kept the second. Every figure here is from `signoff sim
+signoff/smidge.toml BENCH --corner CORNER -j 2 --out build/FOLDER` on commit 08b4b29 with the changes named, with
+biquad_hi extracted, of 2026-12-24. The starting point, run the same way (`build/base_resp_nominal`, `build/base_rail`),
+has the nominal ripple and worst sample below. Its worst samples are the sign-off run on commit e987f6b.
+
+| corner | nominal ripple (dB) | worst of 20 samples (dB) |
+|---|---|---|
+| typical | 0.915 | 1.644 |
+| slow_cold | 1.198 | 2.224 (3 samples over 2 dB) |
+| fast_hot | 0.536 | 1.026 |
+| sf_cold | 0.799 | 1.524 |
+| fs_hot | 0.957 | 1.630 |
+
+#### Pricing
+
+- **A pfet unit of larger area.** Two 6.6/0.22 um fingers a unit, with the rail's replica made of the same two fingers,
+  cut the kit's threshold and subthreshold-slope spread of a unit by 1.41 times (both go as one over the root of the
+  area) and lift VGP by about 41 mV (`build/w2_rail`: 104 mV at sf_cold and code 8, against 63 mV). The price is the Y
+  nodes' capacitance. Every copy's well sits on its Y node, and the pfet's well and source junction capacitance doubles
+  with the width (12 to 25 fF a unit at typical), so each differentiator's second pole falls. With the MIMs alone the
+  fit stalled at 2.06 dB rms (`build/w2_fit`), and the line model with biquad_hi's extracted loads (`build/w2_line`,
+  scratch scripts not kept) held biquad_hi's Q of 2.85 only with its b copy (`XOB`) raised from 6 to 7 units and an 18
+  fF C2, or to 8 units. On transistors 7 units fitted, with biquad_hi's C2 at 0.11 pF (`build/w2_fit6`). Each unit added
+  to both halves costs 4.2 uA against the 5.9 uA left under the 640 uA row. The larger b also raised the chain gain at
+  typical to 0.60 dB, over the row's 0.5 dB (`build/w2_chain_typ`), so biquad_lo's output copies went from 8 and 4 to 6
+  and 3 units. Sized as attempt A below.
+- **Poles further above f0.** Poles at 2 and 3 f0 need the loop's copy product about 2.6 times larger, near 66 uA, as
+  the design review found. That figure was not derived again. The power bench gives 634.1 uA at typical and code 8
+  (`build/b_power`), so 5.9 uA is left and the lever is not sized.
+- **A smaller spread of the nominal ripple over the corners.** The spread follows the pfets' drain conductance. A longer
+  channel lowers it but costs VGP, which sits at 55.9 mV at sf_cold's code 6 (`build/b_chain_op`), and 0.23 um gave 48
+  mV in the second cut, so no longer channel was tried. A well shift 25 mV higher (`XRS1` of 91.2 um) lowers the drain
+  conductance without touching VGP's margin, but moved the nominal ripple only from 1.198 to 1.149 dB at slow_cold and
+  from 0.957 to 0.839 dB at fs_hot, and left fast_hot at 0.519 dB (`build/e1shift_nominal`). That gain is a quarter of
+  what slow_cold needs, so this lever is not sized alone.
+- **A lower fit target.** The previous round's attempt 1 (fit to 0.75 dB) gave up only on the chain gain of the
+  schematic then, -2.64 dB against the -2.5 dB row. With biquad_hi extracted the chain reads -0.42 dB at typical, so
+  that reason is gone. It costs no current, and its price is the chain gain and the width at slow_cold (2.64 against 2.7
+  MHz). Sized as attempt B below.
+
+#### Attempts
+
+| attempt | what changed | typical | slow_cold | fast_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| A | two 6.6 um fingers a unit and in the replica, biquad_hi `XOB` 7 units, biquad_lo output copies 6 and 3, MIMs refitted | 0.921 | 1.393, worst 2.577, 4 over, 1 without a value | 0.464 | 0.685 | 1.036 |
+| B, kept | fit target 0.75 dB, MIMs refitted | 0.765, worst 1.421 | 0.978, worst 1.873 | 0.447, worst 0.865 | 0.668, worst 1.258 | 0.759, worst 1.456 |
+
+Each cell gives the nominal ripple and the worst of 20 trimmed samples in dB. Attempt A's samples were run at slow_cold
+only.
+
+- **Attempt A** (`doc/attempts/two_finger_unit.patch`) fitted to sides of 17.52, 10.34, 14.36 and 3.82 um
+  (`build/w2_fit7`), drew 626.3 uA at typical (`build/w2_power_typ`) and put the chain at -2.33 dB
+  (`build/w2_chain_typ`). VGP was 97 mV at sf_cold's code 6 and 79 mV at code 0 with a 0.259 V well shift
+  (`build/w2_chain_op_sf_cold`), and the largest trim step at fast_hot 4.157 % (`build/w2_steps_fast_hot`). The nominal
+  ripple spread widened to 0.46 to 1.39 dB (`build/w2_resp_nominal`), because biquad_hi's D2 now rests mostly on
+  junction capacitance and its larger b makes Q more sensitive to every ratio. At slow_cold (`build/w2_resp_slow_cold`)
+  samples 8, 5, 10 and 11 read 2.58, 2.01, 2.01 and 2.01 dB, sample 17 lost its second passband maximum, and sample 1
+  trimmed to the end code 15. The smaller threshold spread did not pay for the higher sensitivity, so the other corners
+  were not run and the design went back to one finger a unit. To draw it, the layout script needed channel tracks as
+  wide as the via2 pads (pfet and nfet vias met on one track) and C2's top straps moved inward, both in the patch.
+- **Attempt B** changed `FIT_RIPPLE_DB` in `benches/fit.py` from 0.9 to 0.75 dB and refitted (`build/e2fit075_fit`,
+  sides of biquad_lo's C1 and C2 and biquad_hi's C1 and C2 16.00, 12.20, 14.65 and 5.33 um, misfit 0.043 dB rms). A
+  second `make fit` on the redrawn layout moved no side by more than 0.1 % (`build/b_fit_check`). The samples are
+  `build/e2_resp_slow_cold` and `build/e2_resp_corners`: every sample at every corner gives a value and none exceeds 2.0
+  dB. The other rows at the five corners are met:
+
+| row | typical | slow_cold | fast_hot | sf_cold | fs_hot | run |
+|---|---|---|---|---|---|---|
+| width (MHz) | 2.574 | 2.641 | 2.580 | 2.586 | 2.519 | `build/e2fit075_nominal` |
+| chain gain at 3 MHz (dB) | -1.80 | -1.30 | -2.62 | -2.05 | -1.60 | `build/b_rows` |
+| trim code | 8 | 13 | 3 | 6 | 9 | `build/b_rows` |
+| trimmed centre (MHz) | 2.92 to 3.10 over the five corners, 0 and 70 C, 1.62 and 1.98 V | | | | | `build/b_rows` |
+| largest trim step (%) | 3.967 | 3.929 | 4.018 | 3.879 | 4.017 | `build/b_steps` |
+| damping | 0.217 | 0.214 | 0.213 | 0.217 | 0.215 | `build/b_rows` |
+| model centre error (%) | 0.14 to 0.20 over the five corners | | | | | `build/b_model` |
+| IM3 (dBc) | -32.1 | -33.9 | -31.8 | -32.0 | -31.8 | `build/b_twotone_noise` |
+| dynamic range (dB) | 45.9 | 45.8 | 45.9 | 46.3 | 45.3 | `build/b_twotone_noise` |
+
+The power is 634.1 uA and 1.141 mW at typical (`build/b_power`), and the stability residual stays under 1e-5 %. The
+transconductor gives -58.1 to -63.2 dBc and the out stage -77.5 to -87.9 dBc. The unit and the rail are those of the
+starting point, so VGP at the codes picked (243, 211, 318, 56 and 467 mV) and the well shift (0.259 to 0.294 V) stay as
+they were (`build/b_rail`, and `build/b_chain_op` with `--schematic`, because the chain_op deck names biquad_hi's inner
+nets in their schematic form, which the extracted netlist does not hold). Note that three sf_cold samples trimmed to
+codes 4 and 5, where VGP is 49.4 and 52.6 mV. `signoff run signoff/biquad_hi.toml` passes DRC, LVS and both of its rows
+(`build/b_biquad_hi_signoff.log`). IM3 gains 2.1 dB and the dynamic range loses 0.4 dB at typical, so DR + 0.5 |IM3|
+rises from 61.2 to 61.9 dB.
+
+The margin at slow_cold is 0.13 dB in 20 samples, so a 200-sample run there may find samples over 2.0 dB. `make
+mismatch` now runs 200 samples at typical and slow_cold and lists each corner's five largest ripples. It was not run in
+this round.
 ## Crossings
 
 - **The rail bench drove VL from outside.** At the crossings (`make crossings`, see the crossings record), the

@@ -9,7 +9,7 @@ DEAD_DB = -10
 
 def response(corner):
     code = bench.search(corner)
-    freq, h = bench.ac_response(corner, code, corner.temp, corner.vdd)
+    freq, h = bench.ac_response(corner, code, corner.temp, corner.vdd, sweep=bench.STOPBAND_SWEEP)
     gain = measure.db(h)
     if max(gain) < DEAD_DB:
         raise ValueError(f"the response peaks at {max(gain):.1f} dB, so the filter is not running")
@@ -23,6 +23,8 @@ def response(corner):
         passband_maxima=measure.passband_maxima(freq, gain, centre),
         width_mhz=measure.width(freq, gain) / 1e6,
         atten_9mhz_db=measure.attenuation(freq, gain, 9e6),
+        atten_30mhz_db=measure.attenuation(freq, gain, 30e6),
+        stopband_db=measure.stopband(freq, gain),
         gain_db=max(gain),
         trim_code=code)
 

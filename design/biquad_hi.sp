@@ -5,8 +5,8 @@
 
 * first differentiator
 * X1 and Y1 equal, 3 units (6 uA) each, so the Y noise is referred with the least gain
-* 1.72 pF; C1 and C2 of both sections fitted by make fit on the chain at code 8
-XD1 vl vss vgp in y1 diff nx=3 ny=3 side=14.6508
+* 1.77 pF; C1 and C2 of both sections fitted by make fit on the chain at code 8
+XD1 vl vss vgp in y1 diff nx=3 ny=3 side=14.652
 * 0.8 pF shunt on X1 damps the ring of the three inverting stages above 50 MHz
 XCX10 in vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCX11 in vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -22,8 +22,8 @@ XOB vl vss vgp y1 z bdpair n=6
 XOW1 vl vss vgp y1 out bdpair n=4
 
 * second differentiator
-* 0.23 pF
-XD2 vl vss vgp x2 y2 diff nx=3 ny=3 side=5.33138
+* 0.25 pF
+XD2 vl vss vgp x2 y2 diff nx=3 ny=3 side=5.3637
 
 * D2 outputs
 * c path into Z

@@ -125,10 +125,10 @@ def plot_response(runs, output, label):
                       label=f"{corner.replace('_', ' ')}, code {code}")
         print(f"  {corner}: code {code}", flush=True)
 
-    freq = np.logspace(5.5, 7.5, 400)
+    freq = np.logspace(5.5, 8, 500)
     axis.semilogx(freq / 1e6, measure.db(reference.response(freq)), "k--", linewidth=1, label="reference")
-    axis.set_xlim(0.5, 30)
-    axis.set_ylim(-50, 5)
+    axis.set_xlim(0.5, 100)
+    axis.set_ylim(-60, 5)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("mixer to load gain (dB)")
     axis.grid(True, which="both", alpha=0.3)

@@ -21,6 +21,8 @@ CODES = 16
 MIXER_OHMS = 1000
 MIXER_COMMON = 0.9
 AC_SWEEP = "ac dec 100 200k 50Meg"
+# the response bench's own sweep, past the stopband window
+STOPBAND_SWEEP = "ac dec 100 200k 200Meg"
 
 # ammeters between the transconductor and biquad_lo in the sensed top level
 SENSE_NETS = ("sensep", "sensen")
@@ -226,7 +228,7 @@ def injection(ac=0.5):
             f"iin 0 xdut.gn dc 0 ac {ac} 180")
 
 
-def ac_response(corner, code, temp, vdd, drive="mixer"):
+def ac_response(corner, code, temp, vdd, drive="mixer", sweep=AC_SWEEP):
     """Frequency and differential load voltage per differential volt of mixer drive.
 
     With drive="current" it is per differential amp injected at the
@@ -234,7 +236,7 @@ def ac_response(corner, code, temp, vdd, drive="mixer"):
     """
     stimulus = mixer() + "\n" + injection(0) if drive == "mixer" else mixer(0) + "\n" + injection()
     folder, _ = corner.run(f"Filter AC ({drive})", code, temp, vdd, stimulus,
-                           f"op\n{AC_SWEEP}\nlet h = v(outp) - v(outn)\nwrdata h.txt h")
+                           f"op\n{sweep}\nlet h = v(outp) - v(outn)\nwrdata h.txt h")
     table = spice.read_wrdata(folder / "h.txt", ["h"])
     return table[:, 0].real, table[:, 1]
 

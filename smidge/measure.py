@@ -18,6 +18,11 @@ MAIN_LOBE_BINS = {"blackmanharris": 4, "hann": 2, "boxcar": 1}
 # Samples per period of the highest tone on the uniform grid
 GRID_POINTS_PER_PERIOD = 20
 
+# The stopband window starts at 20 MHz, because the fitted shape itself is
+# only 33 to 34 dB down at 15 MHz
+STOPBAND_LOW_HZ = 20e6
+STOPBAND_HIGH_HZ = 100e6
+
 # A tone this far under the other one, or under the record's swing, is taken as
 # missing from a two-tone record
 MISSING_TONE_DB = 40
@@ -181,6 +186,19 @@ def attenuation(freq, mag_db, f_hz=9e6):
     """Peak gain minus the gain at f_hz, in dB."""
     freq, mag_db = _response(freq, mag_db)
     return float(mag_db.max() - gain_at(freq, mag_db, f_hz))
+
+
+def stopband(freq, mag_db, low_hz=STOPBAND_LOW_HZ, high_hz=STOPBAND_HIGH_HZ):
+    """Least attenuation below the peak from low_hz to high_hz, in dB."""
+    freq, mag_db = _response(freq, mag_db)
+    if not low_hz < high_hz:
+        raise ValueError(f"stopband {low_hz:g} to {high_hz:g} Hz is empty")
+    inside = _band(freq, low_hz, high_hz, "stopband")
+
+    # take the window's ends as well, which fall between sweep points
+    ends = _log_interp(freq, mag_db, np.array([low_hz, high_hz]))
+    highest = max(mag_db[inside].max(), ends.max())
+    return float(mag_db.max() - highest)
 
 
 def tone_phasors(t, y, freqs_hz, window="blackmanharris", t_start=None):

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from smidge import measure, spice
+from smidge import measure, reference, spice
 
 CASES = Path(__file__).parent / "cases"
 CENTRE_HZ = math.sqrt(2.16e6 * 4.16e6)
@@ -360,6 +360,75 @@ def test_dynamic_range_of_10_ua_tone():
         measure.dynamic_range_db(10e-6, 0.0)
     with pytest.raises(ValueError, match="signal peak"):
         measure.dynamic_range_db(float("nan"), 1e-9)
+
+
+# stopband
+
+WIDE_SWEEP = np.logspace(math.log10(0.3e6), math.log10(200e6), 6001)
+
+# the project's stopband rows
+STOPBAND_MIN_DB = 36
+ATTEN_30MHZ_MIN_DB = 40
+
+
+def fitted_shape(slip=1.0, freq=WIDE_SWEEP, ripple_db=0.75):
+    # the shape that make fit aims at, with every frequency moved by the trim's slip
+    return reference.response(freq, reference.CENTRE_HZ * slip, reference.WIDTH_HZ * slip, ripple_db=ripple_db)
+
+
+# the 0.75 dB fit target, and the 0.9 dB one that it replaced
+@pytest.mark.parametrize("ripple_db, slip, at_20mhz", [
+    (0.75, 0.974, 38.81), (0.75, 1.0, 38.33), (0.75, 1.034, 37.72),
+    (0.9, 0.974, 39.68), (0.9, 1.0, 39.20), (0.9, 1.034, 38.59)])
+def test_trimmed_fitted_shape_meets_the_stopband_rows(ripple_db, slip, at_20mhz):
+    mag_db = measure.db(fitted_shape(slip, ripple_db=ripple_db))
+
+    # the shape falls all through the window, so its start sets the figure
+    assert measure.stopband(WIDE_SWEEP, mag_db) == pytest.approx(at_20mhz, abs=0.01)
+    assert measure.stopband(WIDE_SWEEP, mag_db) == pytest.approx(
+        measure.attenuation(WIDE_SWEEP, mag_db, 20e6), abs=1e-9)
+    assert measure.stopband(WIDE_SWEEP, mag_db) >= STOPBAND_MIN_DB
+    assert measure.attenuation(WIDE_SWEEP, mag_db, 30e6) >= ATTEN_30MHZ_MIN_DB
+
+
+def test_fitted_shape_at_15_mhz_is_why_the_window_starts_at_20_mhz():
+    mag_db = measure.db(fitted_shape(ripple_db=0.9))
+    assert measure.attenuation(WIDE_SWEEP, mag_db, 15e6) == pytest.approx(33.86, abs=0.01)
+    assert measure.stopband(WIDE_SWEEP, mag_db, low_hz=15e6) < STOPBAND_MIN_DB
+
+
+@pytest.mark.parametrize("slip", [0.974, 1.0, 1.034])
+def test_flat_floor_fails_the_stopband_rows(slip):
+    # a constant leak 32 dB under the passband peak, as a section output that stops falling
+    leaky = fitted_shape(slip) + 10 ** (-32 / 20)
+    mag_db = measure.db(leaky)
+    assert measure.stopband(WIDE_SWEEP, mag_db) == pytest.approx(32, abs=0.6)
+    assert measure.stopband(WIDE_SWEEP, mag_db) < STOPBAND_MIN_DB
+    assert measure.attenuation(WIDE_SWEEP, mag_db, 30e6) < ATTEN_30MHZ_MIN_DB
+
+
+def test_bump_inside_the_window_sets_the_stopband():
+    bump = 10 ** (-30 / 20) * np.exp(-np.log(WIDE_SWEEP / 45e6) ** 2 / 0.01)
+    mag_db = measure.db(np.abs(fitted_shape()) + bump)
+    top = abs(fitted_shape(freq=[45e6])[0]) + 10 ** (-30 / 20)
+    assert measure.stopband(WIDE_SWEEP, mag_db) == pytest.approx(-20 * math.log10(top), abs=0.01)
+    assert measure.attenuation(WIDE_SWEEP, mag_db, 30e6) > ATTEN_30MHZ_MIN_DB
+
+
+def test_stopband_takes_window_ends_between_sweep_points():
+    # a response rising through the window peaks at its end, between two points
+    freq = np.array([1e6, 2e6, 3e6, 10e6, 25e6, 40e6, 60e6, 80e6, 95e6, 130e6])
+    mag_db = np.array([-20.0, -3.0, 0.0, -30.0, -60.0, -55.0, -50.0, -45.0, -42.0, -30.0])
+    end = np.interp(np.log(100e6), np.log(freq), mag_db)
+    assert measure.stopband(freq, mag_db) == pytest.approx(-end, abs=1e-9)
+
+
+def test_stopband_outside_the_sweep_or_empty_is_rejected():
+    mag_db = measure.db(chebyshev())
+    with pytest.raises(ValueError, match="outside the sweep"):
+        measure.stopband(SWEEP, mag_db)
+    with pytest.raises(ValueError, match="empty"):
+        measure.stopband(WIDE_SWEEP, measure.db(fitted_shape()), low_hz=50e6, high_hz=20e6)
 
 
 # worst of two

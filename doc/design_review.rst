@@ -6,7 +6,7 @@ tables below keep each failing case, its severity, the fix or the reason for non
 Every run named is a ``signoff sim signoff/smidge.toml BENCH --corner CORNER`` run on the schematic, started by the
 ``make`` target given. The figures of the first two tables are those of the first cut, of 2026-12-23, except the
 R3, R8 and R9 runs, and the third table's are those of the second cut, of 2026-12-24. Where a run covers the five
-corners, it is the ``signoff run signoff/smidge.toml`` of commit 5f81e76.
+corners, it is the ``signoff run signoff/smidge.toml`` of commit 5f81e76. The fourth table names its own runs.
 
 First review
 ------------
@@ -234,3 +234,61 @@ sf_cold and fs_hot.
      - The response bench prints it beside the scaled one, as a stretch row.
      - response at the five corners: 0.96 to 1.46 dB (fast_hot). At the crossings it reaches 1.64 dB at
        slow_hot.
+
+Review of the second cut
+------------------------
+
+The landed second cut was measured again at the five corners with biquad_hi extracted, and the plan beyond the
+specification was read. The runs below are of 2026-12-24. ``build/final_resp`` is ``signoff sim
+signoff/smidge.toml response --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 20 -j 8`` on commit
+2d2518f, and the sign-off run is ``signoff run signoff/smidge.toml`` on the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run and result
+   * - E1
+     - The sixth order's width row, copied from the fourth order (2.2 to 2.7 MHz), rejects its own reference,
+       whose -3 dB width is 2.19 MHz.
+     - serious
+     - Width 1.95 to 2.45 MHz for the sixth order, when it is built.
+     - Not run. smidge6 is not built, and it stands in ``signoff/pending``.
+   * - E2
+     - At Q 6.37 with the poles placed as in the fourth order, 1 % of b adds about 0.6 dB of ripple, and 20
+       mismatch samples would miss 2 dB at every corner.
+     - serious
+     - The three-section chain is priced on the line model before it is sized.
+     - Not run. smidge6 is not built, and it stands in ``signoff/pending``.
+   * - E3
+     - A stopband row from 15 MHz fails even for a perfect stopband, and the chain rose again to 30.4 to 32.6 dB
+       below its peak between 38 and 48 MHz.
+     - serious
+     - The response bench sweeps to 200 MHz. Two rows of the project's own hold the least attenuation from 20 to
+       100 MHz at 36 dB and the attenuation at 30 MHz at 40 dB. biquad_lo's y1 output copy is delayed through 2 kOhm
+       and 0.5 pF to meet its y2 copy, so the section output keeps cancelling above 15 MHz.
+     - ``tests/test_measure.py``: the fitted 0.75 and 0.9 dB shapes at centres moved by -2.6 % and +3.4 % pass
+       (37.7 dB least at +3.4 % for 0.75 dB), and a flat floor 32 dB down fails. ``build/final_resp``: least
+       attenuation 37.6 (slow_cold) to 40.1 dB, 43.1 to 46.3 dB at 30 MHz, every passband row met.
+   * - E4
+     - DR + 0.23 \|IM3\| rewards the signal level in the loops, so attempt 2 ranked first and lost 10 dB of IM3.
+     - serious
+     - Designs are ranked by the level-free DR + 0.5 \|IM3\|, and the price of both limits is taken from the core
+       scaled by 2 and 3.
+     - ``make merit`` on commit e208831 at typical and slow_cold: the kept design ranks first at 61.2 dB (60.5 and
+       60.8 dB for attempts 2 and 3), and no trial gains from the level alone. Scaled by 2 and 3 the merit gains 7.9
+       and 9.5 dB a decade, so both limits need about 15 times the core current, 13.5 mW at typical.
+   * - E5
+     - Every untried mismatch lever breaks a budget.
+     - serious
+     - Each lever is priced before it is sized, and no budget is eased. Higher poles (66 uA against 5.9 uA left)
+       and a longer channel (VGP 55.9 mV at sf_cold) are not sized. A wider pfet unit was sized and failed (2.58 dB
+       at slow_cold). A 0.75 dB fit target is kept.
+     - response with 20 samples at the five corners (``build/final_resp``): worst 1.31, 1.72, 0.88, 1.25 and 1.26 dB
+       at typical, slow_cold, fast_hot, sf_cold and fs_hot. Power, rail_op, steps and stability in the failure notes
+       (Mismatch at every corner, third round). ``make mismatch`` (200 samples): worst 2.13 dB at typical (1 of
+       200 over 2 dB) and 2.79 dB at slow_cold (7 of 200 over).

@@ -22,9 +22,16 @@ def parameters(words):
 
 def pairs(lines):
     """Diodes as {node: units} and copies as [(name, node, units)] of one section's half."""
-    diodes, copies = {}, []
+    diodes, copies, same = {}, [], {}
+
+    # a resistor into a gate and well carries no DC current, so its far end is the diode's node
     for line in lines:
         words = line.split()
+        if "sky130_fd_pr__res_high_po" in words:
+            same[words[2]] = words[1]
+
+    for line in lines:
+        words = [same.get(word, word) for word in line.split()]
         if not words or words[0][0] not in "xX":
             continue
         values = parameters(words)

@@ -24,9 +24,10 @@ The datasheet (`doc/datasheet.md`) gives the pins, the trim procedure, every row
 corner with the run that made it, the curves and the changes from the 65 nm design. biquad_hi is drawn
 (`layout/biquad_hi.tcl`) and every filter bench simulates its capacitance-only extraction. The other blocks are
 schematics with estimated wire and well loads. A Verilog-A model of the differentiator (`model/bddiff.va`), fitted
-at each corner from block runs, carries the trim sweep and the long two-tone record. IM3, dynamic range and the
-mismatch ripple at slow_cold miss their limits and stand in `signoff/pending` with their best figures, and the
-failure notes (`doc/failures.md`) record the attempts at each.
+at each corner from block runs, carries the trim sweep and the long two-tone record. IM3 and dynamic range miss
+their limits and stand in `signoff/pending` with their best figures, and the failure notes (`doc/failures.md`) record
+the attempts at each and the price of meeting both. The sixth-order version and the complex low-IF pair that the
+specification names are not built yet, and stand in `signoff/pending` too.
 
 ## Setting up and testing
 

@@ -645,9 +645,83 @@ codes 4 and 5, where VGP is 49.4 and 52.6 mV. `signoff run signoff/biquad_hi.tom
 (`build/b_biquad_hi_signoff.log`). IM3 gains 2.1 dB and the dynamic range loses 0.4 dB at typical, so DR + 0.5 |IM3|
 rises from 61.2 to 61.9 dB.
 
-The margin at slow_cold is 0.13 dB in 20 samples, so a 200-sample run there may find samples over 2.0 dB. `make
+With the stopband delay of biquad_lo and the MIMs refitted to 0.75 dB again (commit 2d2518f, `build/final_resp`,
+biquad_hi extracted), the worst of 20 samples is 1.310, 1.723, 0.881, 1.250 and 1.259 dB at typical, slow_cold,
+fast_hot, sf_cold and fs_hot. The netlist holds more devices, so these samples need not be the same
+draws as those above.
+
+The margin at slow_cold is 0.13 dB in the 20 samples of attempt B, so a 200-sample run there may find samples over
+2.0 dB.
+
+#### 200 samples at typical and slow_cold
+
+`make mismatch JOBS=8` on commit 2d2518f (`build/mismatch`, biquad_hi extracted, 2026-12-24) ran 200 trimmed samples
+at each corner. Every sample gave a value.
+
+| corner | mean ripple (dB) | samples over 2.0 dB | five largest (dB, sample) |
+|---|---|---|---|
+| typical | 0.970 | 1 of 200 | 1.621 (55), 1.624 (128), 1.630 (131), 1.630 (172), 2.131 (119) |
+| slow_cold | 1.284 | 7 of 200 | 2.132 (118), 2.197 (172), 2.268 (55), 2.295 (176), 2.786 (119) |
+
+The rows judge 20 samples, and those hold at every corner. Over 200, sample 119 is the worst at both corners, 0.5 dB
+above the next at typical, and slow_cold loses 3.5 % of its parts to the 2.0 dB limit. In the same run the least
+stopband attenuation of one slow_cold sample reads 35.9 dB against the nominal row's 36 dB, and the attenuation at 30
+MHz stays at 40.4 dB or more. `make
 mismatch` now runs 200 samples at typical and slow_cold and lists each corner's five largest ripples. It was not run in
 this round.
+
+## Stopband
+
+An independent sweep to 100 MHz of commit 436eba3 at the five corners, with biquad_hi extracted and the trimmed code,
+found the chain's attenuation below its passband peak rising again above 20 MHz: 35.6 to 39.5 dB at 20 MHz, 31.8 to
+37.0 dB at 30 MHz, and least, 30.4 to 32.6 dB, between 38 and 48 MHz. The reference gives 39.7, 47.0 and 56 dB at 20,
+30 and 50 MHz. The response bench stopped at 50 MHz, so no row saw it.
+
+The response bench now sweeps to 200 MHz and prints the least attenuation from 20 to 100 MHz and the attenuation at
+30 MHz, held by two rows of the project's own at 36 and 40 dB. The window starts at 20 MHz because the fitted shape
+itself is only 33 to 34 dB down at 15 MHz. The rows' figures are tested on the synthetic shape at centres moved by
+-2.6 % and +3.4 %, which pass, and with a flat floor 32 dB down, which fails.
+
+### Cause
+
+Probe decks at typical and code 8 (scratch copies beside the stopband work, not kept) split each section's output
+into the currents of its two output copies. biquad_lo's section output is the sum of its y1 copy (`XOW1`) and its y2
+copy (`XOW2`), each 5 to 10 dB under the section's input current up to 50 MHz, which cancel above the passband only
+while the y2 current keeps its design phase. Above 25 MHz the X2 and Y2 nodes make the y2 copy lag antiphase by 15
+degrees at 30 MHz and 24 degrees at 40 MHz, 2.1 dB short, so the section output climbs to -12 dB between 40 and 50
+MHz (the first review's R2). biquad_hi's own floor, at -18 to -19 dB, comes second. The out stage is flat within 0.2
+dB to 100 MHz, the MIM bottom plates are worth 0.4 to 0.6 dB, biquad_hi's extracted couplings 0.5 to 0.8 dB, and the
+ring that the X1 shunt sets 2 to 3 dB.
+
+### Attempts
+
+| attempt | what changed | least from 20 to 100 MHz (dB) | at 30 MHz (dB) | result |
+|---|---|---|---|---|
+| 1 | two 16 um MIM units across the load, 1.04 pF with a 7.7 MHz pole, MIMs refitted (`doc/attempts/stopband_load_pole.patch`) | 41.3 to 48.6 | 41.3 to 49.5 | the fit kept 0.23 dB rms of tilt, and the fixed band ripple reached 1.67 dB at slow_cold |
+| 2, kept | biquad_lo's `XOW1` gated through 2 kOhm and 0.5 pF so that it lags as `XOW2` does, `XOW2` 5 units against 7, MIMs refitted to 0.9 dB | 38.7 to 41.8 | 44.6 to 48.7 | passband rows met |
+| 2 with the 0.75 dB fit | the same, refitted to the 0.75 dB shape of the mismatch round | 37.6 to 40.1 | 43.1 to 46.3 | every row met |
+
+Attempts 1 and 2 are `signoff sim signoff/smidge.toml response` at the five corners on commit 08b4b29 with the change,
+biquad_hi extracted, 2026-12-24 (`build/a1_response` and `build/a2_response` of the stopband worktree). Attempt 1 also
+lost 1 dB of chain gain. The last line is `build/final_resp` on commit 2d2518f (20 samples a corner), the design
+kept:
+
+| corner | least from 20 to 100 MHz (dB) | at 30 MHz (dB) | ripple (dB) | width (MHz) | at 9 MHz (dB) | worst of 20 samples (dB) |
+|---|---|---|---|---|---|---|
+| typical | 39.85 | 46.00 | 0.758 | 2.572 | 22.86 | 1.310 |
+| slow_cold | 37.60 | 43.06 | 0.998 | 2.638 | 22.35 | 1.723 |
+| fast_hot | 40.11 | 43.80 | 0.456 | 2.571 | 22.26 | 0.881 |
+| sf_cold | 39.87 | 46.29 | 0.663 | 2.585 | 22.50 | 1.250 |
+| fs_hot | 39.16 | 45.88 | 0.750 | 2.614 | 22.40 | 1.259 |
+
+The sign-off run on commit 2d2518f meets every row at the five corners except IM3 and dynamic range, which stand
+in `signoff/pending`. The delay costs some dynamic range. The 0.75 dB fit alone gave 45.9 dB at typical
+(`build/b_twotone_noise` of the mismatch round), and the sign-off run gives 45.6 dB, with IM3 at -31.8 dBc, so DR +
+0.5 |IM3| is 61.4 dB.
+
+The delay network is a res_high_po and a MIM in biquad_lo, which is not drawn yet. Its layout must keep the 2 kOhm
+and 0.5 pF within a few per cent, since they set where the two copies meet.
+
 ## Crossings
 
 - **The rail bench drove VL from outside.** At the crossings (`make crossings`, see the crossings record), the

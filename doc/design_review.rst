@@ -33,7 +33,8 @@ First review
      - The section output is y1 + y2/rho2, with the copy ratio 1/2 close to (gX2 + gY2) / (13 gO).
      - ``make r2`` (biquad_ac, biquad_lo alone): 19.5 dB at 9 MHz, falling 25.4 dB a decade from 5 to 15 MHz, then
        a floor 25 to 27 dB below the peak from 15 to 30 MHz (1.1 dB a decade). Not met above 15 MHz. The chain keeps
-       23.9 to 24.2 dB at 9 MHz (response bench, three corners).
+       23.9 to 24.2 dB at 9 MHz (response bench, three corners). Since the fourth table's E3 the y1 copy of
+       biquad_lo is delayed to meet the y2 copy, and the chain's stopband rows hold to 100 MHz.
    * - R3
      - A low pole forces a large negative b, a large X1 swing and a high sensitivity to ratios.
      - serious
@@ -279,9 +280,10 @@ signoff/smidge.toml response --corner typical,slow_cold,fast_hot,sf_cold,fs_hot 
      - serious
      - Designs are ranked by the level-free DR + 0.5 \|IM3\|, and the price of both limits is taken from the core
        scaled by 2 and 3.
-     - ``make merit`` on commit e208831 at typical and slow_cold: the kept design ranks first at 61.2 dB (60.5 and
-       60.8 dB for attempts 2 and 3), and no trial gains from the level alone. Scaled by 2 and 3 the merit gains 7.9
-       and 9.5 dB a decade, so both limits need about 15 times the core current, 13.5 mW at typical.
+     - ``make merit`` on commits e208831 and cf7470b at typical and slow_cold: the kept design ranks first at 61.2
+       dB (60.5 and 60.8 dB for attempts 2 and 3), and no recorded trial gains from the level alone. The design as
+       it stands gives 61.45 dB, and scaled by 2 and 3 the merit gains 9.1 and 9.8 dB a decade, so both limits
+       need about 12 times the core current, 10.9 mW at typical.
    * - E5
      - Every untried mismatch lever breaks a budget.
      - serious

@@ -190,7 +190,7 @@ def notes_block(figures, drawn, stamp):
     lines += ["", "The runs are:", ""]
     lines += [f"- {key}: {text}." for key, text in RUNS.items()]
     lines.append(f"- {PRESENT}: {stamp}, `signoff sim signoff/smidge.toml twotone noise power scale --corner "
-                 "typical,slow_cold --samples 0 -j 2`, with "
+                 "typical,slow_cold --samples 0`, with "
                  f"{drawn + ' extracted' if drawn else 'every block a schematic'}. The scale bench runs the power, "
                  "noise and twotone benches on a copy of the netlist in which every pair, MIM unit and estimated or "
                  f"extracted capacitance of both sections is taken {factors} times.")

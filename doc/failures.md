@@ -215,23 +215,23 @@ design scaled by the scale bench.
 | transconductor DC in lo X1 | model | -24.62 | 45.81 | 1.045 | 58.12 | not run | not run | not run | not run |
 | twice the level into biquad_hi | model | -14.90 | 48.78 | 1.161 | 56.23 | not run | not run | not run | not run |
 | half the copy into X2, twice the Z gain | model | -28.78 | 42.47 | 1.081 | 56.86 | not run | not run | not run | not run |
-| kept, biquad_hi extracted | make merit | -29.92 | 46.24 | 1.141 | 61.19 | -31.81 | 46.16 | 1.109 | 62.07 |
-| kept, biquad_hi extracted, core times 2 | make merit | -40.38 | 43.38 | 1.993 | 63.57 | -42.23 | 43.33 | 1.993 | 64.45 |
-| kept, biquad_hi extracted, core times 3 | make merit | -47.13 | 41.67 | 2.845 | 65.24 | -49.18 | 41.64 | 2.878 | 66.23 |
+| kept, biquad_hi extracted | make merit | -31.77 | 45.56 | 1.141 | 61.45 | -33.61 | 45.56 | 1.109 | 62.37 |
+| kept, biquad_hi extracted, core times 2 | make merit | -42.89 | 42.73 | 1.993 | 64.18 | -44.67 | 42.74 | 1.993 | 65.08 |
+| kept, biquad_hi extracted, core times 3 | make merit | -49.76 | 41.03 | 2.845 | 65.91 | -51.77 | 41.05 | 2.878 | 66.94 |
 
 The runs are:
 
 - attempts: `signoff sim signoff/smidge.toml twotone noise power response --corner typical,slow_cold --samples 20` of 2026-12-24 on the schematic, the runs of the attempts table above.
 - line-try: `signoff sim signoff/smidge.toml BENCH --corner typical -j 2` of the twotone, noise and power benches on the first cut and on the branches line-try1 and line-try2 (`doc/attempts/line_try1.patch` and `line_try2.patch`), on the schematic and before the two-tone drive was repaired, named in `doc/line_model.txt` as of commit 0aca52b. Their folders are lost, and slow_cold was never run.
 - model: the line model on the first cut at typical, every idea with C1 and C2 refitted and carrying the first cut's excess over third order (`doc/line_model.txt` as of commit 0aca52b). The model was never run at slow_cold.
-- make merit: 2026-12-24 on commit e208831, `signoff sim signoff/smidge.toml twotone noise power scale --corner typical,slow_cold --samples 0 -j 2`, with biquad_hi extracted. The scale bench runs the power, noise and twotone benches on a copy of the netlist in which every pair, MIM unit and estimated or extracted capacitance of both sections is taken 2 and 3 times.
+- make merit: 2026-12-24 on commit cf7470b, `signoff sim signoff/smidge.toml twotone noise power scale --corner typical,slow_cold --samples 0`, with biquad_hi extracted. The scale bench runs the power, noise and twotone benches on a copy of the netlist in which every pair, MIM unit and estimated or extracted capacitance of both sections is taken 2 and 3 times.
 
 Both limits together need 72 dB. The first cut's recorded scaling gives 11.25 dB a decade of core current, and the runs give the slope of each step. The price is carried on once from the design as built at the recorded slope, and once from 3 times the core at the slope of the last step. Its power lies on the straight line of the runs' power against the core factor.
 
 | corner | DR + 0.5 abs(IM3) (dB) | short by (dB) | slope 1 to 2 times (dB a decade) | slope 2 to 3 times (dB a decade) | factor at 11.25 dB a decade | power (mW) | factor from 3 times | power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 61.19 | 10.81 | 7.89 | 9.48 | 9.1 | 8.1 | 15.5 | 13.5 |
-| slow_cold | 62.07 | 9.93 | 7.91 | 10.14 | 7.6 | 7.0 | 11.1 | 10.1 |
+| typical | 61.45 | 10.55 | 9.06 | 9.84 | 8.7 | 7.7 | 12.5 | 10.9 |
+| slow_cold | 62.37 | 9.63 | 9.01 | 10.56 | 7.2 | 6.6 | 9.1 | 8.2 |
 
 <!-- end of merit -->
 
@@ -239,25 +239,28 @@ Under this merit the kept design ranks first of the three attempts at both corne
 60.50 and 60.80 dB), and attempt 1 is the one change that raised it, by 2.5 dB at typical and 4.35 dB at slow_cold
 over the first cut. Attempts 2 and 3 lost 0.65 and 0.35 dB at typical. No trial on the model or on transistors
 raised it over the design it started from. The line-try runs lost 1.6 and 3.2 dB, and the model's ideas on the
-first cut lost 0.1 to 9.6 dB. On the kept design with biquad_hi extracted, the model's best idea (an X2 pair of 6
-units) gains 0.11 dB (`doc/line_model.txt`, from the same `make merit` run).
+first cut lost 0.1 to 9.6 dB. The design as it stands (0.75 dB fit and the stopband delay of biquad_lo, commit
+cf7470b) gives 61.45 dB at typical and 62.37 dB at slow_cold on transistors. On the line model, the same design
+reads 43.9 dB of DR against the transistors' 45.6 dB, so the model stands for it only to about 2 dB, and its ideas
+on it (`doc/line_model.txt`, from the same `make merit` run) were not run on transistors. The one that reads
+higher there, twice the level into biquad_hi (+2.1 dB), moves signal level between the sections.
 
-Scaling the kept design gains less than the first cut's recorded slope. From 1 to 2 times the core, the merit gains
-7.9 dB a decade at both corners, and from 2 to 3 times 9.5 dB at typical and 10.1 dB at slow_cold. At typical, IM3
-falls 34.8 and 38.4 dB a decade over the two steps, against the first cut's 41.5 dB, while DR falls 9.5 and 9.7 dB.
-At full drive the kept design's higher orders partly cancel its third-order product at 3.6 MHz, where the line
-model reads 2.3 dB more than the transistors, and that help fades as the swing shrinks. The first cut's excess went
-the other way (4.4 dB above third order at 2.4 MHz), so its IM3 fell faster than 40 dB a decade. From 2 times up,
-the scaled transistors lie within 0.4 dB of the line model's third-order merit, and the slope nears the 10 dB a
-decade of a third-order node (IM3 -40 dB and DR -10 dB a decade).
+Scaling the design gains less than the first cut's recorded slope. From 1 to 2 times the core the merit gains 9.1
+dB a decade at typical and 9.0 dB at slow_cold, and from 2 to 3 times 9.8 and 10.6 dB. At typical, IM3 falls 36.9
+and 39.0 dB a decade over the two steps, against the first cut's 41.5 dB, while DR falls 9.4 and 9.7 dB. At full
+drive the design's higher orders partly cancel its third-order product at 3.6 MHz, and that help fades as the swing
+shrinks. The first cut's excess went the other way (4.4 dB above third order at 2.4 MHz), so its IM3 fell faster
+than 40 dB a decade. From 2 times up, the scaled transistors lie within 0.6 dB of the line model's third-order
+merit, and the slope nears the 10 dB a decade of a third-order node (IM3 -40 dB and DR -10 dB a decade).
 
-Meeting both limits on this structure therefore costs about 15 times the core current, not the 9 times that the
-recorded slope gives. Carried on from 3 times at typical, it is 15.5 times and 13.5 mW, and the line model's
-third-order rows up to 20 times give 15.1 times and 13.8 mW. slow_cold needs 11.1 times. The sections' MIM area
-grows by the same factor, from about 14 pF in both sections today to about 0.1 mm2 (calculated). The scale runs
-leave the bias, rail, transconductor and out stage as they are, and at 15 times the VL follower would carry about
-7 mA, which no run checks. In the datasheet's results tables (`signoff run` on commit e987f6b), fast_hot and fs_hot
-give 60.6 and 60.4 dB against typical's 61.2 dB, so they would set a higher price still. They were not run scaled.
+Meeting both limits on this structure therefore costs about 12 times the core current, more than the 9 times that
+the recorded slope gives. Carried on from 3 times at typical, it is 12.5 times and 10.9 mW, and the line model's
+third-order rows up to 20 times give 10.5 times and 9.4 mW. slow_cold needs 9.1 times. The 0.9 dB fit before the
+stopband delay (commit e208831, the same run) needed 15.5 times and 13.5 mW, from 61.19 dB at typical. The
+sections' MIM area grows by the same factor, from about 14 pF in both sections today to about 0.08 mm2
+(calculated). The scale runs leave the bias, rail, transconductor and out stage as they are, and at 12 times the VL
+follower would carry about 6 mA, which no run checks. In the datasheet's results tables (`signoff run` on commit
+2d2518f), fast_hot and fs_hot give 61.2 and 61.6 dB against typical's 61.4 dB. They were not run scaled.
 IM3 and dynamic range stay in `signoff/pending`.
 
 ## Transconductor linearity and out stage headroom

@@ -77,17 +77,18 @@ stay within 6 % of 3 MHz.
 
 | corner | code picked | rail current step per code (%) | largest centre step per code (%) |
 |---|---|---|---|
-| typical | 8 | 5.26 to 5.47 | 3.98 |
-| slow_cold | 13 | 5.15 to 5.37 | 3.92 |
-| fast_hot | 2 | 5.34 to 5.53 | 4.04 |
-| sf_cold | 6 | 5.08 to 5.29 | 3.88 |
-| fs_hot | 9 | 5.38 to 5.57 | 4.02 |
+| typical | 8 | 5.26 to 5.47 | 3.99 |
+| slow_cold | 13 | 5.15 to 5.37 | 3.94 |
+| fast_hot | 3 | 5.34 to 5.53 | 4.04 |
+| sf_cold | 6 | 5.08 to 5.29 | 3.89 |
+| fs_hot | 10 | 5.38 to 5.57 | 4.04 |
 
-The codes come from the trim search of the response runs behind the response curve below (commit 6cd39b7), and the
-`signoff run` on commit b4cf724 picked the same ones. The current steps come from `signoff sim signoff/smidge.toml
-bias_trim` at the five corners on commit 6cd39b7, a block bench of the bias and rail schematics. The centre steps
-come from the steps bench in the `signoff run` on commit b4cf724, with biquad_hi extracted. The slow corner picks
-code 13 and the fast corner code 2, so two codes of range are left at each end.
+The codes and the centre steps come from the `signoff run` on commit 2d2518f, with biquad_hi extracted, and the
+trim searches of the response runs behind the response curve below (commit 07f3de4, which changed no circuit)
+picked the same codes. The current steps come from `signoff sim signoff/smidge.toml bias_trim` at the five corners
+on commit 6cd39b7, a block bench of the bias and rail schematics, which have not changed since. The slow corner
+picks code 13 and the fast corner code 3, so two codes of range are left above the slow corner and three below the
+fast one.
 
 ## Performance
 
@@ -312,41 +313,41 @@ names, and each plot carries the same source in its lower corner.
 ![Mixer to load gain at the five corners, each trimmed, against the reference](response.png)
 
 The curves come from the response bench at the five corners (`signoff sim signoff/smidge.toml response --corner
-typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 0`, commit 6cd39b7, biquad_hi extracted). Each corner runs its
+typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 0`, commit 07f3de4, biquad_hi extracted). Each corner runs its
 own trim search at 27 C and 1.8 V and is then swept at its own supply and temperature. The dashed curve is the
 reference, `scipy.signal.cheby1(2, 1, ...)` transformed with `lp2bp` to a centre of 2.9976 MHz and a width of 2
-MHz. Between 18.5 and 21.3 MHz this plot's response turns back up from -36.4 to -38.4 dB, where the cancellation of
-the second differentiator's pole and the parasitic poles of the loop run out.
+MHz. The plot stops at 100 MHz, where the stopband rows stop, while the bench sweeps on to 200 MHz.
 
-Since commit 2d2518f the response bench sweeps to 200 MHz, and biquad_lo's y1 output copy is delayed to meet its y2
-copy, so the two still cancel above the passband. The chain then stays 37.6 dB (slow_cold) to 40.1 dB (fast_hot)
-below its peak everywhere from 20 to 100 MHz, and 43.1 to 46.3 dB down at 30 MHz, where the reference is 47.0 dB
-down (`signoff sim signoff/smidge.toml response` at the five corners, `build/final_resp`, commit 2d2518f, biquad_hi
-extracted). The rows of the tables above give the sign-off figures. Below 20 MHz the fitted shape itself sets the
-attenuation, 33 dB at 15 MHz.
+Since commit 2d2518f biquad_lo's y1 output copy is delayed to meet its y2 copy, so the two still cancel above the
+passband. The chain then stays 37.6 dB (slow_cold) to 40.1 dB (fast_hot) below its peak everywhere from 20 to 100
+MHz, and 43.1 to 46.3 dB down at 30 MHz, where the reference is 47.0 dB down (`signoff sim signoff/smidge.toml
+response` at the five corners, commit 2d2518f, biquad_hi extracted). Above 25 MHz the response falls more slowly
+than the reference and crosses it near 30 MHz; fast_hot has a broad bump near 43 MHz, about 43 dB below the
+passband at 0 dB, which sets its stopband figure. The rows of the tables above give the sign-off figures. Below 20
+MHz the fitted shape itself sets the attenuation, 33 dB at 15 MHz.
 
 ### Noise
 
 ![Output noise density of each block over the passband, and each block's share of the band's noise](noise.png)
 
 The plot comes from the noise bench at typical and code 8 (`signoff sim signoff/smidge.toml noise --corner
-typical`, commit 6cd39b7, biquad_hi extracted). The left plot gives the differential noise density at the load, in
+typical`, commit 07f3de4, biquad_hi extracted). The left plot gives the differential noise density at the load, in
 total and from each block's devices, and the right plot each block's share of the noise power from 2.16 to 4.16
-MHz. The two biquads make nearly all of it (47.5 % biquad_lo, 47.2 % biquad_hi), the out stage 3.4 %, the
-transconductor 1.9 % and the mixer's 1 kOhm resistors 0.1 %. The bias and the rail reach both halves alike, so
-their differential share is zero to rounding. The 326 uV rms in the band against a 10 uA tone that gives 94.6 mV
-peak at the load is the dynamic range of 46.2 dB.
+MHz. The two biquads make nearly all of it (41.2 % biquad_lo, 52.7 % biquad_hi), the out stage 4.4 %, the
+transconductor 1.6 % and the mixer's 1 kOhm resistors 0.1 %. biquad_hi's share rises towards the upper band edge.
+The bias and the rail reach both halves alike, so their differential share is zero to rounding. The 285 uV rms in
+the band against a 10 uA tone that gives 76.4 mV peak at the load is the dynamic range of 45.6 dB.
 
 ### Two tones
 
 ![Spectrum of the load voltage with two 5 uA tones, with the tones and the third-order products marked](twotone.png)
 
 The spectrum comes from the twotone bench at typical and code 8 (`signoff sim signoff/smidge.toml twotone --corner
-typical`, commit 6cd39b7, biquad_hi extracted). Two tones at 2.8 and 3.2 MHz put 5 uA peak each of differential
+typical`, commit 07f3de4, biquad_hi extracted). Two tones at 2.8 and 3.2 MHz put 5 uA peak each of differential
 current into biquad_lo. The spectrum is taken from the 25 us transient after its first 5 us, with a Blackman-Harris
-window, and is given against the weaker tone at the load. The third-order products read -31.6 dBc at 2.4 MHz and
--29.9 dBc at 3.6 MHz, and the bench quotes the larger. The fifth-order products read -63.4 dBc at 2.0 MHz and -51.2
-dBc at 4.0 MHz.
+window, and is given against the weaker tone at the load, 38.2 mV peak. The third-order products read -33.2 dBc at
+2.4 MHz and -31.8 dBc at 3.6 MHz, and the bench quotes the larger, -31.8 dBc. The fifth-order products at 2.0 and
+4.0 MHz lie more than 20 dB below the third-order ones.
 
 ## Model
 
@@ -388,8 +389,10 @@ The model's centre lies within 0.14 to 0.20 % of the transistors' at the five co
 ![Model centre against trim code at the five corners](trim.png)
 
 The long two-tone record (`make model-twotone`, 200 us, commit a41c1c2) gives the same IM3 to 0.01 dB as the
-model's 25 us record, so the transistors' 25 us record is long enough for its figure. The model reads 3.6 to 4.7 dB
-less IM3 than the transistors (-33.6 against -29.9 dBc at typical). It bends only the pairs' currents, while the
+model's 25 us record, so the transistors' 25 us record is long enough for its figure. On that commit the model read
+3.6 to 4.7 dB less IM3 than the transistors (-33.6 against -29.9 dBc at typical). The model's two-tone records
+were not rerun after the refit and the delayed copy of commit 2d2518f, where the transistors read -31.8 dBc at
+typical. It bends only the pairs' currents, while the
 node and junction capacitances and the copies' output conductance stay linear, and which of them makes the
 difference has not been analysed. Use the model for the centre and the trim, and the transistors for IM3.
 

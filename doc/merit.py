@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.scale import SCALES  # noqa: E402
+from doc.results import replace  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "smidge.limits.toml"
 CORNERS = ("typical", "slow_cold")
@@ -235,16 +236,6 @@ def sheet_block(figures, drawn, stamp):
             f"current and {found[worst]['carried_mw']:.0f} mW, and {worst} sets it. The runs are `make merit`, "
             f"{stamp}, with {drawn + ' extracted' if drawn else 'every block a schematic'}.",
             "", SHEET_END]
-
-
-def replace(path, begin, end, lines):
-    content = path.read_text()
-    if content.count(begin) != 1 or content.count(end) != 1:
-        raise SystemExit(f"{path}: expected one block between {begin} and {end}")
-    head, rest = content.split(begin)
-    _, tail = rest.split(end)
-    print(f"writing {path}", flush=True)
-    path.write_text(head + "\n".join(lines) + tail)
 
 
 def main(argv=None):

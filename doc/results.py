@@ -106,6 +106,17 @@ def tables(root, runs, spec_runs, stamp):
     return lines + [END]
 
 
+def replace(path, begin, end, lines):
+    """Write lines between the one begin marker and the one end marker of a generated block."""
+    content = path.read_text()
+    if content.count(begin) != 1 or content.count(end) != 1:
+        raise SystemExit(f"{path}: expected one block between {begin} and {end}")
+    head, rest = content.split(begin)
+    _, tail = rest.split(end)
+    print(f"writing {path}", flush=True)
+    path.write_text(head + "\n".join(lines) + tail)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the datasheet's results tables from a sign-off run.")
     parser.add_argument("values", nargs="+", help="spec/values.csv of each configuration's signoff run")
@@ -115,14 +126,7 @@ def main(argv=None):
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     args = parser.parse_args(argv)
     root = Path(__file__).resolve().parent.parent
-    sheet = Path(args.datasheet)
-    content = sheet.read_text()
-    if content.count(BEGIN) != 1 or content.count(END) != 1:
-        raise SystemExit(f"{sheet}: expected one results section between its markers")
-    head, rest = content.split(BEGIN)
-    _, tail = rest.split(END)
-    print(f"writing the results tables into {sheet}", flush=True)
-    sheet.write_text(head + "\n".join(tables(root, args.values, args.spec_runs, args.stamp)) + tail)
+    replace(Path(args.datasheet), BEGIN, END, tables(root, args.values, args.spec_runs, args.stamp))
 
 
 if __name__ == "__main__":

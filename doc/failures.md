@@ -669,9 +669,7 @@ at each corner. Every sample gave a value.
 The rows judge 20 samples, and those hold at every corner. Over 200, sample 119 is the worst at both corners, 0.5 dB
 above the next at typical, and slow_cold loses 3.5 % of its parts to the 2.0 dB limit. In the same run the least
 stopband attenuation of one slow_cold sample reads 35.9 dB against the nominal row's 36 dB, and the attenuation at 30
-MHz stays at 40.4 dB or more. `make
-mismatch` now runs 200 samples at typical and slow_cold and lists each corner's five largest ripples. It was not run in
-this round.
+MHz stays at 40.4 dB or more.
 
 ## Stopband
 

@@ -142,16 +142,18 @@ def _band(freq, low, high, what):
     return inside
 
 
+def _closed_band(freq, mag_db, low, high, what):
+    """Gain at the sweep points inside low to high, closed by the interpolated values at both ends."""
+    inside = _band(freq, low, high, what)
+    ends = _log_interp(freq, mag_db, np.array([low, high]))
+    return np.concatenate(([ends[0]], mag_db[inside], [ends[1]]))
+
+
 def _passband(freq, mag_db, centre_hz):
     freq, mag_db = _response(freq, mag_db)
     if not (math.isfinite(centre_hz) and centre_hz > 0):
         raise ValueError(f"centre must be a positive frequency, got {centre_hz}")
-    low, high = PASSBAND_LOW * centre_hz, PASSBAND_HIGH * centre_hz
-    inside = _band(freq, low, high, "passband")
-
-    # close the band with the interpolated edge values
-    ends = _log_interp(freq, mag_db, np.array([low, high]))
-    return np.concatenate(([ends[0]], mag_db[inside], [ends[1]]))
+    return _closed_band(freq, mag_db, PASSBAND_LOW * centre_hz, PASSBAND_HIGH * centre_hz, "passband")
 
 
 def ripple(freq, mag_db, centre_hz):
@@ -193,12 +195,8 @@ def stopband(freq, mag_db, low_hz=STOPBAND_LOW_HZ, high_hz=STOPBAND_HIGH_HZ):
     freq, mag_db = _response(freq, mag_db)
     if not low_hz < high_hz:
         raise ValueError(f"stopband {low_hz:g} to {high_hz:g} Hz is empty")
-    inside = _band(freq, low_hz, high_hz, "stopband")
-
-    # take the window's ends as well, which fall between sweep points
-    ends = _log_interp(freq, mag_db, np.array([low_hz, high_hz]))
-    highest = max(mag_db[inside].max(), ends.max())
-    return float(mag_db.max() - highest)
+    band = _closed_band(freq, mag_db, low_hz, high_hz, "stopband")
+    return float(mag_db.max() - band.max())
 
 
 def tone_phasors(t, y, freqs_hz, window="blackmanharris", t_start=None):

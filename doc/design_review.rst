@@ -294,3 +294,9 @@ signoff/smidge.toml response --corner typical,slow_cold,fast_hot,sf_cold,fs_hot 
        at typical, slow_cold, fast_hot, sf_cold and fs_hot. Power, rail_op, steps and stability in the failure notes
        (Mismatch at every corner, third round). ``make mismatch`` (200 samples): worst 2.13 dB at typical (1 of
        200 over 2 dB) and 2.79 dB at slow_cold (7 of 200 over).
+   * - E6
+     - The datasheet gives the bias start-up as the filter's, promises every trimmed part within 2 %, and leaves
+       the ripple rows' window unsaid.
+     - minor
+     - The datasheet says what each of them covers.
+     - Not run, since only the datasheet changed.

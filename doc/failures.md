@@ -809,6 +809,27 @@ corner named, on the extracted layout unless the schematic is named.
   capacitance apart (`cf` and `cr` in the module), and the model lies within 0.14 to 0.20 % at the five corners
   (commit a41c1c2).
 
+## Datasheet
+
+- **Start-up quoted as the filter's.** The startup and brownout rows (3.28 to 6.95 us and 4.36 to 5.48 us in the
+  sign-off run on commit 2d2518f) stood beside the sentence that the filter starts by itself, so they read as the
+  whole filter's. The start-up deck holds the bias, the rail and the transconductor, with bdpair diodes in place of
+  both sections and one diode-connected nfet in place of the output stage. The output stage's own 500 kOhm and
+  3.9 pF filters on nbias and pbias start from the rails and settle after the bias. No bench times the whole
+  filter's start-up, so that settling has no figure here. The datasheet now says what the rows cover.
+- **Every trimmed part promised within 2 %.** The trim procedure said that a part trimmed at 27 C and 1.8 V lies
+  within half a step of 3 MHz, and that two codes are left above the slow corner and three below the fast one. Both
+  hold only without mismatch. Mismatch moves the centre as well, and a sample can reach the end of the range (sample
+  1 of attempt A's slow_cold run trimmed to code 15, Mismatch at every corner). The mismatch runs judge the ripple,
+  not the trimmed centre, so no run here gives the share of parts that run out of codes. The datasheet now gives
+  the 2 % for a part whose 3 MHz centre lies within the codes, and says that mismatch can leave a part short.
+- **Ripple rows without their window.** The tables gave the ripple and ripple mismatch rows without saying that
+  they read peak to valley between the two outer passband maxima, which leaves out the fall towards the band's
+  ends. At fast_hot that reads 0.457 dB, where the band ripple row over the whole passband reads 1.094 dB (sign-off
+  run on commit 2d2518f). The performance section also said that the mismatch ripple holds 2 dB at every corner,
+  which holds for the 20 samples that the rows judge but not for the 200-sample run above. The datasheet now names
+  each row's window and gives the 200-sample result.
+
 ## Planted faults
 
 Two circuit slips and one layout slip are planted as patches under `tests/faults/`, which `signoff run` applies to

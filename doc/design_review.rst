@@ -295,8 +295,7 @@ signoff/smidge.toml response --corner typical,slow_cold,fast_hot,sf_cold,fs_hot 
        (Mismatch at every corner, third round). ``make mismatch`` (200 samples): worst 2.13 dB at typical (1 of
        200 over 2 dB) and 2.79 dB at slow_cold (7 of 200 over).
    * - E6
-     - The datasheet gives the bias start-up as the filter's, promises every trimmed part within 2 %, and leaves
-       the ripple rows' window unsaid.
+     - The datasheet gives the bias start-up as the filter's, every trimmed part within 2 %, and no ripple window.
      - minor
-     - The datasheet says what each of them covers.
-     - Not run, since only the datasheet changed.
+     - The datasheet says what each covers.
+     - Sign-off run and ``make mismatch`` on commit 2d2518f, no new run.
